@@ -1,0 +1,137 @@
+.. ==============================================================================
+.. design_review.rst  design-review findings and their cover
+.. ==============================================================================
+
+==================================
+quadosc design review and coverage
+==================================
+
+1 Findings of the plan review
+=============================
+
+The plan was read by four reviewers before any circuit existed. The table below
+gives each finding with its severity, what the design does about it and the
+bench or run that exercises it. A finding whose cover is not built yet is listed
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30
+
+   * - No.
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - 1
+     - blocker
+     - An AGC released at a high gm2 preset overshoots READY by a factor of two.
+       grow is separate from the AGC, which is held at its preset until
+       amp_near (85 %) and then runs in fast mode until READY. The timeout
+       re-presets the AGC before it kicks again.
+     - osc: wake and wake_amp after every release
+   * - 2
+     - blocker
+     - Grounded R1 leaves p1 and n1 at vss. A standing icm of 6 uA into p1
+       lifts both to about 0.3 V, and a 1 uA copy into six R1 units sets n2.
+       Power-down and BIAS short n1 to p1 and p2 to n2 (hold).
+     - osc prints p1_v, n1_v, n2_v; pair_ac prints every input level
+   * - 3
+     - serious
+     - Excess I-to-Q lag from the conveyor and mirror poles. MCBTA2's poles
+       sit above 100 f0, and a 3 kOhm rppd in series with C2 puts a zero near
+       60 f0 that cancels the remaining lag of OTA2.
+     - pair_ac prints lag_integrator_deg and lag_ota2_deg; rows quad, quad_mm
+   * - 4
+     - serious
+     - A probe at w1/fb2 measures the oscillation loop. The loops bench
+       measures the all-pass loop at n1/fb1 and prints the oscillation loop's
+       zero-phase gain apart. The class-A conveyor of mcbta has no local
+       feedback loop, so there is no conveyor loop to measure.
+     - loops: row loop_pm
+   * - 5
+     - serious
+     - The instantaneous envelope ripples with quadrature error and
+       imbalance. Every figure uses the per-cycle envelope.
+     - meas tests of the flat envelope; row agc_step
+   * - 6
+     - serious
+     - The AGC crossover must hold 35 to 55 kHz at every corner. The AGC's
+       transconductance follows the constant-gm bias, like the plant.
+     - row agc_step at every corner; row agc_pm (model, pending)
+   * - 7
+     - serious
+     - Controls crossing from dvdd to vdda without a shifter. Every control
+       crosses through level_up or level_down.
+     - row idd_pd at dvdd 1.08 V and 1.32 V
+   * - 8
+     - minor
+     - THD of a plain pair at high gm/ID. The input pairs run at gm/ID 12 at
+       typical.
+     - rows thd, idd_active; thd_low printed
+   * - 9
+     - minor
+     - With iref missing, comparator offset decides amp_good. Both
+       comparators have an absolute floor.
+     - detector bench prints amp_good with iref open
+   * - 10
+     - minor
+     - Frequency extremes lie at R wcs hot and R bcs cold.
+     - crossing runs of stage 2 (pending)
+   * - 11
+     - minor
+     - No bench for short pd pulses or the re-kick after the timeout. The osc
+       bench releases three times.
+     - osc: wake and wake_amp per release; sequencer bench (pending)
+   * - 12
+     - serious
+     - MCBTA2's n copy would put signal into n2. Its n copy goes to vdd.
+     - pair_ac per-stage lag; the circuit fault of the project
+   * - 13
+     - serious
+     - The DC window of n1 at slow. The sinks on n1 and p2 are long-L and not
+       cascoded, and the levels at slow are printed by pair_ac.
+     - pair_ac at slow; rows amp, thd at slow
+   * - 14
+     - serious
+     - An open w1/fb2 loop lets offsets push OTA2 to a rail. pair_ac closes
+       the loop at DC through a 1 kH inductor and injects through 1 F.
+     - pair_ac prints its operating points; row quad_mm
+   * - 15
+     - minor
+     - A 10 MOhm iref source leaks 5 % of the target. Benches use 100 MOhm.
+     - rows amp_typ, freq
+
+2 Cases of the second review
+============================
+
+The second review gave four cases, read against the plan without simulation.
+Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30
+
+   * - Case
+     - Finding and fix
+     - Covered by
+   * - 1
+     - Mismatch can leave the loop below unity in GROW. With the plan's 15 %
+       grow, the pair_ac bench showed a worst sample of 0.885 at typical
+       among 30 (zero-phase gain sigma 8.6 %). grow now adds 0.9 uA to the
+       1.0 uA preset of itail2, and the AGC trim spans 0.5 to 2.0 uA of
+       itail2. pair_ac prints the zero-phase gain at preset, at both ends of
+       the trim range and in GROW for every sample.
+     - project rows loop_start, trim_low, trim_high (pair_ac, 30 samples)
+   * - 2
+     - Detector ripple can fill the amp_good window. A second filter feeds
+       only the comparators, outside the AGC loop.
+     - detector bench ripple figures; READY on mismatch samples (pending)
+   * - 3
+     - The sequencer had no reset on a supply ramp with pd low. A power-on
+       reset on dvdd is ORed with pd into the sequencer's asynchronous reset.
+     - por_start bench; the whole-circuit ramp with pd low (pending)
+   * - 4
+     - The circuit never ran with vdda and dvdd apart. The shifter bench
+       toggles both shifter types with the supplies at 1.08/1.32 V and
+       1.32/1.08 V in every process corner and at -40 and 85 C.
+     - project row shifter_delay

@@ -1,0 +1,80 @@
+* ==============================================================================
+* mcbta.spice  MCBTA core and its output copies
+* ==============================================================================
+* Iz = gm (Vp - Vn) leaves every z copy. The conveyor is class A and inverting:
+* the current into w leaves p and n with the opposite sign, so Ip = In = -Iw.
+
+* ------------------------------------------------------------------------------
+* mcbta  differential-pair OTA and class-A current conveyor
+* ------------------------------------------------------------------------------
+.subckt mcbta vdd vss pdb pd itail bp casp casn w p n nc ga gp
+
+* tail mirror, 1 uA in, 3 uA out
+XMTD  itail itail vdd   vdd sg13_lv_pmos w=2u  l=2u ng=2    $ port diode, gm/ID 12
+XMT   tail  itail vdd   vdd sg13_lv_pmos w=6u  l=2u ng=6    $ 3 uA tail, 0.25 V left at slow
+XMTO  itail pdb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u     $ off in power-down
+
+* input pair
+XMA   ga    p     tail  tail sg13_lv_pmos w=4u l=2u ng=2    $ gm/ID 13 at 1.5 uA, gm 19 uS
+XMB   gb    n     tail  tail sg13_lv_pmos w=4u l=2u ng=2    $ bulk on tail: no body effect at 1.08 V
+
+* pair loads, wide-swing cascoded diodes
+XMDA1 sa    ga    vss   vss sg13_lv_nmos w=3u l=1u          $ weak inversion, bottom VDS 0.15 V
+XMDA2 ga    casn  sa    vss sg13_lv_nmos w=3u l=0.5u
+XMDB1 sb    gb    vss   vss sg13_lv_nmos w=3u l=1u
+XMDB2 gb    casn  sb    vss sg13_lv_nmos w=3u l=0.5u
+XCWA  ga    vss   cparasitic c=5f
+XCWB  gb    vss   cparasitic c=5f
+
+* db copy into the PMOS source diode of every z copy
+XMCB1 sc    gb    vss   vss sg13_lv_nmos w=3u l=1u
+XMCB2 gp    casn  sc    vss sg13_lv_nmos w=3u l=0.5u
+XMPD1 tp    gp    vdd   vdd sg13_lv_pmos w=4u l=1u          $ source diode, gm/ID 16 at 1.5 uA
+XMPD2 gp    casp  tp    vdd sg13_lv_pmos w=4u l=0.5u
+XCWP  gp    vss   cparasitic c=5f
+
+* conveyor input: Ib = 2 uA into w, cascoded diode takes Ib + Iw
+XMWS1 ws    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4     $ 4 units of 0.5 uA
+XMWS2 w     casp  ws    vdd sg13_lv_pmos w=4u l=0.5u
+XMWD1 swd   w     vss   vss sg13_lv_nmos w=4u l=1u          $ 1 to 3 uA over the swing, 17 kOhm at w
+XMWD2 w     casn  swd   vss sg13_lv_nmos w=4u l=0.5u
+XCWW  w     vss   cparasitic c=5f
+
+* conveyor copy into p
+XMPS1 ps    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4
+XMPS2 p     casp  ps    vdd sg13_lv_pmos w=4u l=0.5u
+XMPK1 spk   w     vss   vss sg13_lv_nmos w=4u l=1u
+XMPK2 p     casn  spk   vss sg13_lv_nmos w=4u l=0.5u        $ cascode: p2 loss sets the integrator phase
+
+* conveyor copy into n, or to a rail where nc is tied off
+XMNS1 ns    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4
+XMNS2 nc    casp  ns    vdd sg13_lv_pmos w=4u l=0.5u
+XMNK1 snk   w     vss   vss sg13_lv_nmos w=4u l=1u
+XMNK2 nc    casn  snk   vss sg13_lv_nmos w=4u l=0.5u
+
+* power-down clamps
+XMOA  ga    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+XMOB  gb    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+XMOW  w     pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+XMOP  gp    pdb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
+.ends mcbta
+
+* ------------------------------------------------------------------------------
+* mcbta_z  one full output copy, cascoded push-pull
+* ------------------------------------------------------------------------------
+.subckt mcbta_z vdd vss z ga gp casp casn
+XMZP1 tz    gp    vdd   vdd sg13_lv_pmos w=4u l=1u          $ copy of I(MB)
+XMZP2 z     casp  tz    vdd sg13_lv_pmos w=4u l=0.5u
+XMZN1 sz    ga    vss   vss sg13_lv_nmos w=3u l=1u          $ copy of I(MA)
+XMZN2 z     casn  sz    vss sg13_lv_nmos w=3u l=0.5u
+.ends mcbta_z
+
+* ------------------------------------------------------------------------------
+* mcbta_zh  half-size output copy for the detector
+* ------------------------------------------------------------------------------
+.subckt mcbta_zh vdd vss z ga gp casp casn
+XMZP1 tz    gp    vdd   vdd sg13_lv_pmos w=2u l=1u
+XMZP2 z     casp  tz    vdd sg13_lv_pmos w=2u l=0.5u
+XMZN1 sz    ga    vss   vss sg13_lv_nmos w=1.5u l=1u
+XMZN2 z     casn  sz    vss sg13_lv_nmos w=1.5u l=0.5u
+.ends mcbta_zh

@@ -1,0 +1,91 @@
+* ==============================================================================
+* osc_core.spice  MCBTA quadrature oscillator core
+* ==============================================================================
+* MCBTA1 is the all-pass (R1 at p1, C1 at n1, fb1 back into n1), MCBTA2 the
+* integrator (C2 at p2, n2 on a quiet reference). Both conveyors invert, so the
+* integrator output leads the all-pass output by 90 degrees: iout_i and idet_i
+* come from MCBTA2, iout_q and idet_q from MCBTA1.
+.subckt osc_core vdd vss pd eq itail1 itail2 icm ibias w1 fb2 n1 fb1 iout_i iout_q idet_i idet_q
+
+* ------------------------------------------------------------------------------
+* power-down inverter
+* ------------------------------------------------------------------------------
+XMIP  pdb   pd    vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
+XMIN  pdb   pd    vss   vss sg13_lv_nmos w=0.3u l=0.13u
+
+* ------------------------------------------------------------------------------
+* cascode and source bias, from ibias
+* ------------------------------------------------------------------------------
+XMBD  ibias ibias vdd   vdd sg13_lv_pmos w=2u   l=2u ng=2   $ port diode, 1 uA, sets bp
+XMBO  ibias pdb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
+XMBN  casn  ibias vdd   vdd sg13_lv_pmos w=1u   l=2u        $ 0.5 uA into the casn diode
+XMBND casn  casn  vss   vss sg13_lv_nmos w=0.3u l=6u        $ W/L 1/20 diode: bottom devices get 0.1 V
+XMBM  nb    ibias vdd   vdd sg13_lv_pmos w=1u   l=2u
+XMBMD nb    nb    vss   vss sg13_lv_nmos w=2u   l=2u
+XMBP  casp  nb    vss   vss sg13_lv_nmos w=2u   l=2u        $ 0.5 uA out of the casp diode
+XMBPD casp  casp  vdd   vdd sg13_lv_pmos w=0.5u l=4u
+XMBOC casn  pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+XMBON nb    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+XCW1  casn  vss   cparasitic c=5f
+XCW2  casp  vss   cparasitic c=5f
+XCW3  ibias vss   cparasitic c=5f
+XCW4  nb    vss   cparasitic c=5f
+
+* ------------------------------------------------------------------------------
+* common-mode current into p1 and the n2 reference
+* ------------------------------------------------------------------------------
+XMCD  icm   icm   vdd   vdd sg13_lv_pmos w=2u  l=2u ng=2    $ port diode, 1 uA
+XMCO  icm   pdb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
+XMC1  cs1   icm   vdd   vdd sg13_lv_pmos w=12u l=2u ng=12   $ 6 uA lifts p1 to 0.32 V
+XMC1C p1    casp  cs1   vdd sg13_lv_pmos w=12u l=0.5u ng=4
+XMC2  cs2   icm   vdd   vdd sg13_lv_pmos w=2u  l=2u ng=2    $ 1 uA into six R1 units: n2 = p1
+XMC2C n2    casp  cs2   vdd sg13_lv_pmos w=2u  l=0.5u
+XCW5  icm   vss   cparasitic c=5f
+
+* ------------------------------------------------------------------------------
+* R1, C1, C2 and the n2 reference
+* ------------------------------------------------------------------------------
+XR1   p1    vss   vss  rppd w=0.5u l=100u                    $ 53 kOhm: loop gain 1.0 at preset, mismatch mean
+XC1   n1    vss   cap_cmim w=44u l=44u                       $ 2.9 pF, 1.0 MHz with the loop lag
+XC2   p2    c2z   cap_cmim w=44u l=44u
+XRZ   c2z   vss   vss  rppd w=0.5u l=5.7u                    $ 3 kOhm zero: 2 deg lead against OTA2's lag
+XRR1  n2    r21   vss  rppd w=0.5u l=100u                    $ six matched R1 units
+XRR2  r21   r22   vss  rppd w=0.5u l=100u
+XRR3  r22   r23   vss  rppd w=0.5u l=100u
+XRR4  r23   r24   vss  rppd w=0.5u l=100u
+XRR5  r24   r25   vss  rppd w=0.5u l=100u
+XRR6  r25   vss   vss  rppd w=0.5u l=100u
+XCR   n2    vss   cap_cmim w=26u l=26u                       $ 1 pF keeps n2 quiet
+
+* ------------------------------------------------------------------------------
+* precharge while eq is high
+* ------------------------------------------------------------------------------
+XMEQ1 n1    eq    p1    vss sg13_lv_nmos w=0.5u l=0.13u
+XMEQ2 p2    eq    n2    vss sg13_lv_nmos w=0.5u l=0.13u
+
+* ------------------------------------------------------------------------------
+* MCBTA1, all-pass
+* ------------------------------------------------------------------------------
+X1    vdd vss pdb pd itail1 ibias casp casn w1 p1 n1 n1 ga1 gp1 mcbta
+X1F   vdd vss fb1    ga1 gp1 casp casn mcbta_z
+X1W   vdd vss w2     ga1 gp1 casp casn mcbta_z
+X1Q   vdd vss iout_q ga1 gp1 casp casn mcbta_z
+X1D   vdd vss idet_q ga1 gp1 casp casn mcbta_zh
+XCW6  p1    vss   cparasitic c=5f
+XCW7  n1    vss   cparasitic c=5f
+XCW8  w1    vss   cparasitic c=5f
+XCW9  fb1   vss   cparasitic c=5f
+
+* ------------------------------------------------------------------------------
+* MCBTA2, integrator
+* ------------------------------------------------------------------------------
+* Its n copy is sent to vdd, so n2 carries no signal current.
+X2    vdd vss pdb pd itail2 ibias casp casn w2 p2 n2 vdd ga2 gp2 mcbta
+X2F   vdd vss fb2    ga2 gp2 casp casn mcbta_z
+X2I   vdd vss iout_i ga2 gp2 casp casn mcbta_z
+X2D   vdd vss idet_i ga2 gp2 casp casn mcbta_zh
+XCW10 p2    vss   cparasitic c=5f
+XCW11 n2    vss   cparasitic c=5f
+XCW12 w2    vss   cparasitic c=5f
+XCW13 fb2   vss   cparasitic c=5f
+.ends osc_core
