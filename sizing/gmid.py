@@ -83,7 +83,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
     args = parser.parse_args()
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     work = out / "runs"
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK / "libs.tech" / "ngspice" / ".spiceinit", work / ".spiceinit")
