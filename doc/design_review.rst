@@ -116,11 +116,12 @@ Each was run on the shortest bench that shows it.
      - Covered by
    * - 1
      - Mismatch can leave the loop below unity in GROW. With the plan's 15 %
-       grow, the pair_ac bench showed a worst sample of 0.885 at typical
-       among 30 (zero-phase gain sigma 8.6 %). grow now adds 0.9 uA to the
-       1.0 uA preset of itail2, and the AGC trim spans 0.5 to 2.0 uA of
-       itail2. pair_ac prints the zero-phase gain at preset, at both ends of
-       the trim range and in GROW for every sample.
+       grow, the pair_ac bench with bench bias showed a worst sample of 0.885
+       at typical among 30 (zero-phase gain sigma 8.6 %). grow now adds 0.9 uA
+       to the 1.0 uA preset of itail2, the AGC trim spans 0.5 to 2.0 uA of
+       itail2, and pair_ac takes its bias from cgm_bias. In the signoff run at
+       typical, the worst of 30 samples reads 1.24 in GROW, 0.80 at the lowest
+       trim and 1.28 at the highest (schematic).
      - project rows loop_start, trim_low, trim_high (pair_ac, 30 samples)
    * - 2
      - Detector ripple can fill the amp_good window. A second filter feeds
