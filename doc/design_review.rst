@@ -26,8 +26,9 @@ in signoff/pending.
      - blocker
      - An AGC released at a high gm2 preset overshoots READY by a factor of two.
        grow is separate from the AGC, which is held at its preset until
-       amp_near (85 %) and then runs in fast mode until READY. The timeout
-       re-presets the AGC before it kicks again.
+       amp_near (85 %) and then runs in fast mode until amp_good has been held
+       4 cycles. READY then waits for amp_good held 8 cycles at normal speed
+       (state SETTLE). The timeout re-presets the AGC before it kicks again.
      - osc: wake and wake_amp after every release
    * - 2
      - blocker

@@ -6,6 +6,7 @@
 module wake_sequencer #(
     parameter int BIAS_CYCLES    = 4,
     parameter int GOOD_CYCLES    = 4,
+    parameter int SETTLE_CYCLES  = 8,
     parameter int LOST_CYCLES    = 8,
     parameter int TIMEOUT_CYCLES = 200
 ) (
@@ -26,11 +27,12 @@ module wake_sequencer #(
         OFF  = 3'd0,
         BIAS = 3'd1,
         GROW = 3'd2,
-        TRIM = 3'd3,
-        RUN  = 3'd4
+        TRIM   = 3'd3,
+        RUN    = 3'd4,
+        SETTLE = 3'd5
     } state_t;
 
-    localparam int DWELL_BITS = $clog2(LOST_CYCLES + 1);
+    localparam int DWELL_BITS = $clog2((LOST_CYCLES > SETTLE_CYCLES ? LOST_CYCLES : SETTLE_CYCLES) + 1);
     localparam int WAKE_BITS  = $clog2(TIMEOUT_CYCLES + 1);
 
     // ---- reset synchroniser --------------------------------------------------
@@ -75,8 +77,8 @@ module wake_sequencer #(
     logic                    rekick;
 
     // dwell counts cycles in BIAS, consecutive cycles of amp_good in TRIM and
-    // consecutive cycles without it in RUN
-    assign waking = (state == BIAS) || (state == GROW) || (state == TRIM);
+    // SETTLE and consecutive cycles without it in RUN
+    assign waking = (state == BIAS) || (state == GROW) || (state == TRIM) || (state == SETTLE);
     assign rekick = waking && (wake == WAKE_BITS'(TIMEOUT_CYCLES - 1));
 
     always_comb begin
@@ -98,6 +100,16 @@ module wake_sequencer #(
             TRIM: begin
                 if (good_sync) dwell_next = dwell + 1'b1;
                 if (good_sync && dwell == DWELL_BITS'(GOOD_CYCLES - 1)) begin
+                    state_next = SETTLE;
+                    dwell_next = '0;
+                end
+            end
+
+            // The AGC changes to its normal speed here, which steps the
+            // amplitude, so READY waits for amp_good held at that speed.
+            SETTLE: begin
+                if (good_sync) dwell_next = dwell + 1'b1;
+                if (good_sync && dwell == DWELL_BITS'(SETTLE_CYCLES - 1)) begin
                     state_next = RUN;
                     dwell_next = '0;
                 end
@@ -157,7 +169,7 @@ module wake_sequencer #(
         end else begin
             kick     <= (state_next == GROW) && (state != GROW || rekick);
             grow     <= (state_next == GROW);
-            agc_run  <= (state_next == TRIM) || (state_next == RUN);
+            agc_run  <= (state_next == TRIM) || (state_next == SETTLE) || (state_next == RUN);
             agc_fast <= (state_next == TRIM);
             hold     <= (state_next == OFF) || (state_next == BIAS);
             ready    <= (state_next == RUN);

@@ -66,7 +66,7 @@ XMtlo    tail_g  pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMcso    cas_g   pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ------------------------------------------------------------------------------
-* OTA, symmetrical, output copies of 1/80 (normal) and 3.5/80 (fast)
+* OTA, symmetrical, output copies of 2/80 (normal) and 7.3/80 (fast)
 * ------------------------------------------------------------------------------
 * The pair runs at 0.25 uA a side so that its diode poles stay near 2 MHz.
 * Both legs are divided by the same NMOS stacks, so their ratio errors
@@ -83,21 +83,24 @@ XMd2     d2      d2       vss   vss sg13_lv_nmos w=8u l=2u ng=16
 XMd1o    d1c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMd2o    d2c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 
-* sink legs: copies of d1 in stacks of ten 2u devices, W/L 1/80 normal and
-* 1/32 more in fast, so that the ratio keeps the diode's threshold
-XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=1.5u l=10u ng=3
-XSsn     sn_d    d1       vss   vss agc_copy_stack w=1.5u ng=3
-XMsfc    vc      d1c      sf_d  vss sg13_lv_nmos w=4u l=10u ng=8
-XSsf     sf_d    d1       sf_s  vss agc_copy_stack w=4u ng=8
+* sink legs: copies of d1 in stacks of ten 2u devices, six fingers normal and
+* sixteen more in fast, so that the ratio keeps the diode's threshold.
+* The core's envelope is a leaky integrator (about 8 us at 1 uA, 15 uA of
+* envelope per uA of itail2 at typ), so the proportional gain gm Rz sets the
+* share of each disturbance left to the slow integrator mode.
+XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=3u l=10u ng=6
+XSsn     sn_d    d1       vss   vss agc_copy_stack w=3u ng=6
+XMsfc    vc      d1c      sf_d  vss sg13_lv_nmos w=8u l=10u ng=16
+XSsf     sf_d    d1       sf_s  vss agc_copy_stack w=8u ng=16
 XMsfs    sf_s    fast     vss   vss sg13_lv_nmos w=0.5u l=0.5u
 
 * source legs: the same copies of d2 into a PMOS mirror 1:1
-XMscc    sp      d2c      sc_d  vss sg13_lv_nmos w=1.5u l=10u ng=3
-XSsc     sc_d    d2       vss   vss agc_copy_stack w=1.5u ng=3
-XMscfc   sp      d2c      scf_d vss sg13_lv_nmos w=4u l=10u ng=8
-XSscf    scf_d   d2       scf_s vss agc_copy_stack w=4u ng=8
+XMscc    sp      d2c      sc_d  vss sg13_lv_nmos w=3u l=10u ng=6
+XSsc     sc_d    d2       vss   vss agc_copy_stack w=3u ng=6
+XMscfc   sp      d2c      scf_d vss sg13_lv_nmos w=8u l=10u ng=16
+XSscf    scf_d   d2       scf_s vss agc_copy_stack w=8u ng=16
 XMscfs   scf_s   fast     vss   vss sg13_lv_nmos w=0.5u l=0.5u
-XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=0.5u l=1.5u      $ 3 nA: small, pole near 800 kHz in normal speed
+XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=0.5u l=1.5u      $ 6 nA: small, pole near 1.6 MHz in normal speed
 XMsp     vc      sp       vdd   vdd sg13_lv_pmos w=0.5u l=1.5u
 XMspo    sp      pdb      vdd   vdd sg13_lv_pmos w=0.3u l=0.5u
 
@@ -112,13 +115,13 @@ XRz3     rz2     rz3      vss   rppd w=0.5u l=700u
 XRz4     rz3     rz4      vss   rppd w=0.5u l=700u
 XRz5     rz4     rz5      vss   rppd w=0.5u l=700u
 XRz6     rz5     cap      vss   rppd w=0.5u l=700u
-XCi      cap     vpre     cap_cmim w=73u l=73u                         $ 8 pF: zero near 9 kHz, 11 kHz at bcs
+XCi      cap     vpre     cap_cmim w=52u l=52u                         $ 4 pF: zero near 19 kHz, integrator mode about 10 us
 XCp      vc      vpre     cap_cmim w=11u l=11u                         $ 0.18 pF: ripple pole near 400 kHz
 
 * preset: vc and cap to vpre while agc_run is low or pd is high
 XMtv1    vc      preset   vpre  vss sg13_lv_nmos w=1u l=0.5u
 XMtv2    vc      run      vpre  vdd sg13_lv_pmos w=1u l=0.5u
-XMtc1    cap     preset   vpre  vss sg13_lv_nmos w=1u l=0.5u        $ discharges 8 pF in about 1 us
+XMtc1    cap     preset   vpre  vss sg13_lv_nmos w=1u l=0.5u        $ discharges 4 pF in about 0.5 us
 XMtc2    cap     run      vpre  vdd sg13_lv_pmos w=1u l=0.5u
 
 * ------------------------------------------------------------------------------

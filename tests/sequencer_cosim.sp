@@ -8,21 +8,21 @@ sequencer in d_cosim with a clock and stepped comparators
 * release at 2 us, amp_near at 12 us, amp_good at 16 us
 * amp_good lost 2 us at 30 us (READY holds) and 6 us at 40 us (READY falls)
 * a 150 ns pulse at 60 us with both comparators high
-* rst 70 to 71 us, comparators low from 70 us: timeout and a second kick
-* rst again at 175 us
+* rst 76 to 77 us, comparators low from 76 us: timeout and a second kick
+* rst again at 182 us
 .param high = 1.2
 .param edge = 10n
 
 VCLK  clk   0  pulse(0 {high} 100n {edge} {edge} {250n-edge} 500n)
 VRST  rst   0  pwl(0 {high} 2u {high} {2u+edge} 0
 +                  60u 0 {60u+edge} {high} 60.15u {high} {60.15u+edge} 0
-+                  70u 0 {70u+edge} {high} 71u {high} {71u+edge} 0
-+                  175u 0 {175u+edge} {high})
-VNEAR near  0  pwl(0 0 12u 0 {12u+edge} {high} 70u {high} {70u+edge} 0)
++                  76u 0 {76u+edge} {high} 77u {high} {77u+edge} 0
++                  182u 0 {182u+edge} {high})
+VNEAR near  0  pwl(0 0 12u 0 {12u+edge} {high} 76u {high} {76u+edge} 0)
 VGOOD good  0  pwl(0 0 16u 0 {16u+edge} {high}
 +                  30u {high} {30u+edge} 0 32u 0 {32u+edge} {high}
 +                  40u {high} {40u+edge} 0 46u 0 {46u+edge} {high}
-+                  70u {high} {70u+edge} 0)
++                  76u {high} {76u+edge} 0)
 
 * ---- sequencer -----------------------------------------------------------------
 * d_cosim gives the first node of a vector its most significant bit.
@@ -37,7 +37,7 @@ AOUT  [dtime dready dhold dfast drun dgrow dkick] [timeout ready hold agc_fast a
 
 .control
 set num_threads=1
-tran 1n 180u 0 1n
+tran 1n 188u 0 1n
 write sequencer.raw v(rst) v(near) v(good) v(kick) v(grow) v(agc_run) v(agc_fast) v(hold) v(ready) v(timeout)
 .endc
 .end

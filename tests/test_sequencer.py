@@ -108,11 +108,21 @@ def test_trim_runs_fast_until_amp_good_held_four_cycles(run):
     waves, edges = run
     good = rises(edges, "good")[0]
     ready = rises(edges, "ready")[0]
-    assert 5 < cycles(ready - good) <= 6
+    fast_off = falls(edges, "agc_fast")[0]
     assert rises(edges, "agc_fast")[0] == pytest.approx(rises(edges, "agc_run")[0], abs=EDGE_SLACK)
-    assert falls(edges, "agc_fast")[0] == pytest.approx(ready, abs=EDGE_SLACK)
+    assert 5 < cycles(fast_off - good) <= 6
+    assert level(waves, "agc_run", fast_off + PERIOD)
+    assert not level(waves, "ready", fast_off + PERIOD)
     assert level(waves, "agc_run", ready + PERIOD)
     assert not level(waves, "grow", ready + PERIOD)
+
+
+def test_ready_waits_for_amp_good_held_eight_cycles_at_normal_speed(run):
+    waves, edges = run
+    fast_off = falls(edges, "agc_fast")[0]
+    ready = rises(edges, "ready")[0]
+    assert 7 < cycles(ready - fast_off) <= 8
+    assert not level(waves, "agc_fast", ready + PERIOD)
 
 
 # ---- losing amp_good ---------------------------------------------------------------
@@ -131,7 +141,7 @@ def test_loss_for_eight_cycles_returns_to_trim(run):
     assert between(rises(edges, "agc_fast"), lost, 50e-6)[0] == pytest.approx(ready_off[0],
                                                                               abs=EDGE_SLACK)
     assert level(waves, "agc_run", ready_off[0] + PERIOD)
-    assert between(rises(edges, "ready"), ready_off[0], 55e-6).size == 1
+    assert between(rises(edges, "ready"), ready_off[0], 60e-6).size == 1
 
 
 # ---- reset --------------------------------------------------------------------------
@@ -143,20 +153,20 @@ def test_pulse_shorter_than_a_cycle_resets_at_once(run):
     assert between(falls(edges, "agc_run"), pulse, 61e-6)[0] - pulse < EDGE_SLACK
     assert between(rises(edges, "hold"), pulse, 61e-6)[0] - pulse < EDGE_SLACK
     assert between(rises(edges, "kick"), pulse, 70e-6).size == 1
-    assert between(rises(edges, "ready"), pulse, 70e-6).size == 1
+    assert between(rises(edges, "ready"), pulse, 76e-6).size == 1
 
 
 def test_timeout_kicks_again_without_the_agc(run):
     waves, edges = run
-    release = between(falls(edges, "rst"), 70e-6, 72e-6)[0]
+    release = between(falls(edges, "rst"), 76e-6, 78e-6)[0]
     timeout = rises(edges, "timeout")
     assert timeout.size == 1
     assert 201 < cycles(timeout[0] - release) <= 202
-    kicks = between(rises(edges, "kick"), release, 175e-6)
+    kicks = between(rises(edges, "kick"), release, 182e-6)
     assert kicks.size == 2
     assert kicks[1] == pytest.approx(timeout[0], abs=EDGE_SLACK)
-    assert between(rises(edges, "agc_run"), release, 175e-6).size == 0
-    assert level(waves, "grow", 174e-6)
+    assert between(rises(edges, "agc_run"), release, 182e-6).size == 0
+    assert level(waves, "grow", 181e-6)
 
 
 def test_timeout_holds_until_reset(run):
@@ -206,7 +216,7 @@ def prove_next_state(tmp_path, code):
                           text=True, timeout=300)
 
 
-@pytest.mark.parametrize("code", [5, 6, 7])
+@pytest.mark.parametrize("code", [6, 7])
 def test_unused_state_codes_go_to_off(tmp_path, code):
     result = prove_next_state(tmp_path, code)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
