@@ -56,8 +56,11 @@ in signoff/pending.
      - meas tests of the flat envelope; row agc_step
    * - 6
      - serious
-     - The AGC crossover must hold 35 to 55 kHz at every corner. The AGC's
-       transconductance follows the constant-gm bias, like the plant.
+     - The AGC crossover must stay within a narrow band at every corner. The
+       AGC's transconductance follows the constant-gm bias, like the plant. The
+       plant turned out to leak (an envelope time constant near 8 us), so the
+       normal crossover was raised from the plan's 35 to 55 kHz to 75 to 93 kHz
+       by the agc bench's estimate, with the zero at a fifth of it.
      - row agc_step at every corner; row agc_pm (model, pending)
    * - 7
      - serious

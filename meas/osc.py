@@ -152,25 +152,19 @@ def wake_figures(releases, report):
 
 # ---- settled windows --------------------------------------------------------------------
 
-def settled_windows(time, step, report):
-    """The 10 us before the iref step and the last 10 us of the data."""
-    windows = []
+def settled_window(time, step, report):
+    """The 10 us before the iref step, where the reference is its nominal 1 uA.
+
+    The window after the step runs at a 1.1 uA reference and serves only the
+    step residual, so the settled figures are not taken there.
+    """
     if step is None:
         report.note("no window before the iref step, so its figures are not measured")
-        windows.append(None)
-    elif step.instant - SETTLED_WINDOW < time[0]:
+        return None
+    if step.instant - SETTLED_WINDOW < time[0]:
         report.note("the iref step comes too early for a settled window before it")
-        windows.append(None)
-    else:
-        windows.append((step.instant - SETTLED_WINDOW, step.instant))
-
-    last = (time[-1] - SETTLED_WINDOW, time[-1])
-    if step is not None and last[0] < step.instant:
-        report.note("the last 10 us of the data reach back over the iref step")
-        windows.append(None)
-    else:
-        windows.append(last)
-    return windows
+        return None
+    return (step.instant - SETTLED_WINDOW, step.instant)
 
 
 def settled_figures(waves, window, report):
@@ -306,9 +300,8 @@ def analyse(waves):
     releases = find_releases(time, threshold, waves["v(ready)"], pd_rise, pd_fall, ready_rise)
     wake_figures(releases, report)
 
-    windows = settled_windows(time, step, report)
-    for window in windows:
-        settled_figures(waves, window, report)
+    window = settled_window(time, step, report)
+    settled_figures(waves, window, report)
 
     judged = [release for release in releases if release.ready is not None]
     if not judged:
@@ -317,7 +310,7 @@ def analyse(waves):
     for release in judged:
         ready_amplitude_error(waves, release, step, report)
 
-    step_residual(waves, step, windows[0], report)
+    step_residual(waves, step, window, report)
     return report
 
 

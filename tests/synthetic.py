@@ -136,17 +136,15 @@ def expected_osc():
     gain_q = np.sqrt(1 + sum(size ** 2 for _, size, _ in HARMONICS_Q))
     thd_i = 100 * np.sqrt(sum(size ** 2 for _, size, _ in HARMONICS_I))
     thd_q = 100 * np.sqrt(sum(size ** 2 for _, size, _ in HARMONICS_Q))
-    amps = []
-    for share, scale in ((-0.02, 1.0), (0.03, 1.1)):
-        amps += [1e6 * AMPLITUDE * scale * (1 + share) * gain_i,
-                 1e6 * AMPLITUDE * scale * (1 - share) * gain_q]
+    share = -0.02
+    amps = [1e6 * AMPLITUDE * (1 + share) * gain_i, 1e6 * AMPLITUDE * (1 - share) * gain_q]
     return {
         "wake_us":           [25.0, 22.0],
         "amp_ua":            amps,
-        "freq_mhz":          [FREQUENCY / 1e6] * 2,
-        "quad_err_deg":      [QUAD_ERROR] * 2,
-        "thd_pct":           [thd_i, thd_q] * 2,
-        "idd_ua":            [IDD * 1e6] * 2,
+        "freq_mhz":          [FREQUENCY / 1e6],
+        "quad_err_deg":      [QUAD_ERROR],
+        "thd_pct":           [thd_i, thd_q],
+        "idd_ua":            [IDD * 1e6],
         "ready_amp_err_pct": [6.0, 4.5],
         "step_residual_pct": [2 * STEP_RIPPLE * 1.1 / 0.1 * 100],
     }

@@ -81,10 +81,10 @@ def test_interrupted_release_is_a_comment(full_run):
 
 
 def test_amplitudes_keep_their_order(full_run):
+    # Q is the larger here; the ngspice end-to-end case has I the larger.
     _, figures = full_run
-    first_i, first_q, second_i, second_q = figures["amp_ua"]
-    assert first_q > first_i
-    assert second_i > second_q
+    amp_i, amp_q = figures["amp_ua"]
+    assert amp_q > amp_i
 
 
 def test_largest_distance_first_and_last(full_run):
@@ -102,7 +102,7 @@ def test_swapped_q_reads_about_180(tmp_path):
     traces["i(voutq)"] = -traces["i(voutq)"]
     result, figures = run_osc(write_osc(tmp_path, time, traces))
     assert result.returncode == 0
-    assert len(figures["quad_err_deg"]) == 2
+    assert len(figures["quad_err_deg"]) == 1
     assert all(abs(value) > 170 for value in figures["quad_err_deg"])
 
 
@@ -141,17 +141,14 @@ def test_ready_high_through_the_pulses_gives_nan(tmp_path):
 
 def test_failed_window_leaves_no_old_value(tmp_path):
     time, traces = synthetic.osc_traces()
-    last = time >= synthetic.END - 10.5e-6
-    traces["i(vouti)"][last] = 0.0
-    traces["i(voutq)"][last] = 0.0
+    window = (time >= synthetic.STEP - 10.5e-6) & (time < synthetic.STEP)
+    traces["i(vouti)"][window] = 0.0
+    traces["i(voutq)"][window] = 0.0
     result, figures = run_osc(write_osc(tmp_path, time, traces))
     assert result.returncode == 0
-    expected = synthetic.expected_osc()
-    for name in ("freq_mhz", "quad_err_deg", "idd_ua"):
-        assert figures[name][0] == pytest.approx(expected[name][0], rel=1e-3)
-        assert math.isnan(figures[name][1]), name
-    assert not any(math.isnan(value) for value in figures["amp_ua"][:2])
-    assert all(math.isnan(value) for value in figures["amp_ua"][2:] + figures["thd_pct"][2:])
+    for name in ("amp_ua", "freq_mhz", "quad_err_deg", "thd_pct", "idd_ua"):
+        values = figures[name]
+        assert values and all(math.isnan(value) for value in values), name
     assert math.isnan(figures["step_residual_pct"][0])
 
 
@@ -169,9 +166,8 @@ def test_no_step_gives_nan(tmp_path):
     assert result.returncode == 0
     assert "no iref step found" in result.stdout
     assert math.isnan(figures["step_residual_pct"][0])
-    assert len(figures["amp_ua"]) == 4
-    assert all(math.isnan(value) for value in figures["amp_ua"][:2])
-    assert not any(math.isnan(value) for value in figures["amp_ua"][2:])
+    assert len(figures["amp_ua"]) == 2
+    assert all(math.isnan(value) for value in figures["amp_ua"])
 
 
 def test_short_segment_gives_nan_figures(tmp_path):
@@ -266,10 +262,10 @@ def test_ngspice_raw_end_to_end(tmp_path):
     result, figures = run_osc(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["wake_us"] == [pytest.approx(18.0, abs=0.01)]
-    assert figures["amp_ua"] == [pytest.approx(1.1, rel=1e-3), pytest.approx(0.9, rel=1e-3)] * 2
-    assert figures["freq_mhz"] == [pytest.approx(1.05, rel=1e-5)] * 2
-    assert figures["quad_err_deg"] == [pytest.approx(2.0, abs=0.02)] * 2
-    assert figures["idd_ua"] == [pytest.approx(40.0, rel=1e-3)] * 2
+    assert figures["amp_ua"] == [pytest.approx(1.1, rel=1e-3), pytest.approx(0.9, rel=1e-3)]
+    assert figures["freq_mhz"] == [pytest.approx(1.05, rel=1e-5)]
+    assert figures["quad_err_deg"] == [pytest.approx(2.0, abs=0.02)]
+    assert figures["idd_ua"] == [pytest.approx(40.0, rel=1e-3)]
     assert len(figures["ready_amp_err_pct"]) == 1
     assert figures["ready_amp_err_pct"][0] < 0.05
     assert figures["step_residual_pct"][0] < 0.5
