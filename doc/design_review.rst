@@ -75,8 +75,14 @@ in signoff/pending.
    * - 9
      - minor
      - With iref missing, comparator offset decides amp_good. Both
-       comparators have an absolute floor.
-     - detector bench prints amp_good with iref open
+       comparators have an absolute floor. The iref_open bench (the whole
+       circuit, one release, iref open, run outside CI with ``signoff sim``)
+       kept READY low to 117 us and raised TIMEOUT 100.6 us after the release
+       at typ, slow and fast (schematic). With no reference, amp_near never
+       rises, so the sequencer stays in GROW with the AGC at its preset, and
+       the outputs grow to 2.5 to 3.5 uA peak at typ (half their
+       peak-to-peak over 90 to 100 us) until the timeout re-presets them.
+     - detector bench prints amp_good with iref open; iref_open bench
    * - 10
      - minor
      - Frequency extremes lie at R wcs hot and R bcs cold.
@@ -125,12 +131,23 @@ Each was run on the shortest bench that shows it.
        to the 1.0 uA preset of itail2, the AGC trim spans 0.5 to 2.0 uA of
        itail2, and pair_ac takes its bias from cgm_bias. In the signoff run at
        typical, the worst of 30 samples reads 1.24 in GROW, 0.80 at the lowest
-       trim and 1.28 at the highest (schematic).
-     - project rows loop_start, trim_low, trim_high (pair_ac, 30 samples)
+       trim and 1.28 at the highest (schematic). The same rows run at fast; at
+       slow ngspice finds no operating point for 13 of the 30 samples, so
+       that corner is on the pending list.
+     - project rows loop_start, trim_low, trim_high (pair_ac, 30 samples at
+       typ and fast); pair_ac at slow (pending)
    * - 2
-     - Detector ripple can fill the amp_good window. A second filter feeds
-       only the comparators, outside the AGC loop.
-     - detector bench ripple figures; READY on mismatch samples (pending)
+     - Detector ripple can fill the amp_good window. A second filter
+       (830 kOhm and 1 pF, about 190 kHz) feeds only the comparators, outside
+       the AGC loop. The detector bench reads 0.45 to 0.78 % peak-to-peak
+       ripple at the comparator input over the three corners (schematic).
+       The ready_mm bench releases 5 whole-circuit mismatch samples at typ:
+       READY rose on every one, 21.1 to 49.6 us after the release, but on 2
+       of the 5 the outputs were more than 10 % from 1 uA after READY (worst
+       25.7 %), with the detector reading inside its window (schematic,
+       signoff sim). The case stays open for the amplitude.
+     - detector bench ripple figures; project rows ready_mm (met) and
+       ready_mm_amp (missed, pending)
    * - 3
      - The sequencer had no reset on a supply ramp with pd low. A power-on
        reset on dvdd is ORed with pd into the sequencer's asynchronous reset.
