@@ -48,7 +48,8 @@ The macro has the following pins.
 
 ## 3 Results
 
-Every figure below comes from the CI run of commit COMMIT (`.ci/run`, which runs
+Every figure below comes from the CI run of commit 8cbaa88 (`.ci/run` on a clean clone
+with an empty HOME, which runs
 `signoff run signoff/quadosc.toml` on the schematic of every block, sequencer in
 Icarus through d_cosim); none comes from a model or an extracted layout, as neither
 exists yet. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, R and C
@@ -69,8 +70,10 @@ failed item is on signoff/pending, so the design is not signed off.
 | agc_step (%) | at most 10 | 0.12 | 2.96 | 0.70 | met |
 | loop_pm (deg, all-pass loop) | at least 45 | 92.6 | | | met |
 | bias_start (us) | at most 5 | | 1.12 (worst) | | met |
-| loop_start (GROW, 30 samples) | at least 1 | 1.24 (worst) | | | met |
-| trim_low, trim_high (30 samples) | below 1, above 1 | 0.80, 1.28 (worst) | | | met |
+| loop_start (GROW, 30 samples, pair_ac) | at least 1 | 1.24 (worst) | not run (pair_ac_slow) | 1.20 (worst) | met at typ and fast |
+| trim_low, trim_high (30 samples, pair_ac) | at most 1, at least 1 | 0.80, 1.28 (worst) | not run (pair_ac_slow) | 0.71, 1.24 (worst) | met at typ and fast |
+| ready_mm (us, 5 whole-circuit mismatch samples) | at most 50 | 21.1 to 49.6 | | | met |
+| ready_mm_amp (%, 5 to 8 us after READY, 5 samples) | at most 10 | 4.6 to 25.7 | | | missed on 2 of 5 |
 | shifter_delay (ns, supplies apart, -40 and 85 C) | at most 10 | | 2.79 (worst) | | met |
 | por_width (us) | at least 1 | | | 4.33 (worst) | met |
 | model_freq, agc_pm | | | | | not built |
@@ -80,9 +83,9 @@ Figures in parentheses are printed but judged only at typ. The amplitude, THD,
 frequency and current figures are taken over the 10 us before the +10 % iref step,
 where the reference is 1 uA. Each osc run takes about 14 minutes at one corner on
 this machine with the three corners in parallel, above the 10 minutes that the
-plan allows, and the whole CI run took about 16 minutes on 8 cores. pair_ac takes
-about 9 s a sample, pd about 1 minute, and loops, bias_start, shifter and
-por_start a few seconds each.
+plan allows, and the whole CI run took 1029 s (about 17 minutes) on 8 cores.
+pair_ac takes about 9 s a sample, ready_mm about 5 minutes a sample, pd about
+1 minute, and loops, bias_start, shifter and por_start a few seconds each.
 
 ## 4 Use
 
