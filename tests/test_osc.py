@@ -16,7 +16,6 @@ import synthetic
 from meas import osc, raw
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 TOLERANCE = {
@@ -204,8 +203,8 @@ def test_empty_raw_exits_non_zero(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["truncated", "zeroed", "bad_header", "noise"])
-def test_garbled_raw_exits_non_zero(tmp_path, name):
-    shutil.copy(CASES / f"{name}.raw", tmp_path / "osc.raw")
+def test_garbled_raw_exits_non_zero(garbled_cases, tmp_path, name):
+    shutil.copy(garbled_cases / f"{name}.raw", tmp_path / "osc.raw")
     result, figures = run_osc(tmp_path)
     assert result.returncode != 0
     assert not figures

@@ -3,14 +3,12 @@
 # ==============================================================================
 import shutil
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import raw
 
-CASES = Path(__file__).parent / "cases"
 TAU = 1e3 * 1e-9
 
 DECK = """rc step for the raw reader
@@ -119,6 +117,6 @@ def test_zeroed_binary_section_fails(ngspice_raws, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["truncated", "zeroed", "bad_header", "noise"])
-def test_generated_garbled_cases_fail(name):
+def test_generated_garbled_cases_fail(garbled_cases, name):
     with pytest.raises(raw.RawFileError):
-        raw.read(CASES / f"{name}.raw", ["v(pd)"])
+        raw.read(garbled_cases / f"{name}.raw", ["v(pd)"])

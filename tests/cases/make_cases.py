@@ -1,7 +1,9 @@
 # ==============================================================================
 # make_cases.py  writes the garbled raw files of the tests
 # ==============================================================================
-"""Run from the project root: python3 tests/cases/make_cases.py"""
+"""The garbled raw files are written afresh for each test session (the fixture
+garbled_cases in conftest.py) and are not committed. By hand:
+python3 tests/cases/make_cases.py OUT_DIR"""
 import sys
 from pathlib import Path
 
@@ -22,8 +24,11 @@ def stamped(data):
     return data.replace(old, new, 1)
 
 
-def main():
-    source = HERE / "source.tmp.raw"
+def write_cases(out_dir):
+    """Write truncated.raw, zeroed.raw, bad_header.raw and noise.raw into out_dir."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    source = out_dir / "source.tmp.raw"
     time, traces = osc_traces(end=2e-6, seed=11)
     write_raw(source, time, traces)
     data = stamped(source.read_bytes())
@@ -31,22 +36,24 @@ def main():
     header_end = data.index("Binary:\n".encode(ENCODING)) + len("Binary:\n".encode(ENCODING))
 
     # binary section cut in the middle of a point
-    (HERE / "truncated.raw").write_bytes(data[:header_end + (len(data) - header_end) // 2 + 3])
+    (out_dir / "truncated.raw").write_bytes(data[:header_end + (len(data) - header_end) // 2 + 3])
 
     # a run of the binary section overwritten, as by a bad disk write
     body = bytearray(data)
     middle = header_end + (len(data) - header_end) // 3
     body[middle:middle + 4000] = bytes(4000)
-    (HERE / "zeroed.raw").write_bytes(bytes(body))
+    (out_dir / "zeroed.raw").write_bytes(bytes(body))
 
     # header point count no longer a number
-    (HERE / "bad_header.raw").write_bytes(
+    (out_dir / "bad_header.raw").write_bytes(
         data.replace("No. Points:".encode(ENCODING), "No. Pxints:".encode(ENCODING), 1))
 
     # bytes that were never a raw file
     rng = np.random.default_rng(5)
-    (HERE / "noise.raw").write_bytes(rng.integers(0, 256, 4096, dtype=np.uint8).tobytes())
+    (out_dir / "noise.raw").write_bytes(rng.integers(0, 256, 4096, dtype=np.uint8).tobytes())
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 tests/cases/make_cases.py OUT_DIR")
+    write_cases(sys.argv[1])

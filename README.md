@@ -120,7 +120,7 @@ The sources are laid out as follows.
 | benches/ | plain ngspice decks: osc, pair_ac, pd, loops, bias_start, shifter, por_start, ready_mm, detector, agc, levels, iref_open |
 | meas/ | Python measurement of the osc bench (zero crossings, I/Q phase, per-cycle envelope, THD) |
 | sizing/ | gm/ID tables built in ngspice |
-| tests/ | pytest tests of meas and of the sequencer; tests/cases holds generated garbled raw files and their generator; tests/faults the planted faults |
+| tests/ | pytest tests of meas and of the sequencer; tests/cases holds the generator of the garbled raw files, which each test session writes afresh and which are not committed; tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and a note on each design failure |
 
