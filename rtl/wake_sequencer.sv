@@ -24,9 +24,9 @@ module wake_sequencer #(
 );
 
     typedef enum logic [2:0] {
-        OFF  = 3'd0,
-        BIAS = 3'd1,
-        GROW = 3'd2,
+        OFF    = 3'd0,
+        BIAS   = 3'd1,
+        GROW   = 3'd2,
         TRIM   = 3'd3,
         RUN    = 3'd4,
         SETTLE = 3'd5
