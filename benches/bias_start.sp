@@ -13,8 +13,8 @@ XC port 0 cparasitic c=10f
 .ends load
 
 * The kick sink draws from the conveyor input w1: 2 uA in, a cascoded NMOS diode out.
-.subckt wload vdd port
-IB vdd port 2u
+.subckt wload vdd port istart=2u tstart=1n trise=1n
+IB vdd port pwl(0 {istart} {tstart} {istart} {tstart+trise} 2u)
 XM port port 0 0 sg13_lv_nmos w=4u l=1u ng=1
 XC port 0 cparasitic c=10f
 .ends wload
@@ -51,6 +51,9 @@ Xla6 vdda l6a load
 Xla7 vdda l7a wload
 
 * ---- case b: supply ramp, power-down held low ------------------------------------
+* The bench's own currents ramp with the supply. At zero supply a fixed sink pulled
+* its node below ground, and the operating point was then found only by ngspice's
+* transient fallback instead of as a DC solution.
 Vramp  vramp   0 PWL(0 0 {tramp0} 0 {tramp0+tramp} {vdd})
 Vpdb   pdb_in  0 0
 Xbufpdb pdb pdb_in vramp 0 sg13g2_buf_1
@@ -60,12 +63,12 @@ Xbiasb vramp 0 pdb 0 0 t1b t2b tcmb tbb tdetb tagcb tkickb cgm_bias
 Vmb1 l1b t1b 0
 Xlb1 vramp l1b   load
 Xlb2 vramp t2b   load
-IAGCB t2b 0 0.5u
+IAGCB t2b 0 pwl(0 0 {tramp0} 0 {tramp0+tramp} 0.5u)
 Xlb3 vramp tcmb  load
 Xlb4 vramp tbb   load
 Xlb5 vramp tdetb load wd=10u ngd=10
 Xlb6 vramp tagcb load
-Xlb7 vramp tkickb wload
+Xlb7 vramp tkickb wload istart=0 tstart={tramp0} trise={tramp}
 
 .control
 set num_threads=1
