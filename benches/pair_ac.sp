@@ -52,6 +52,9 @@ XDUT  vdd 0 pd eq itail1 itail2 icm ibias w1 fb2 n1 n1 iout_i iout_q idet_i idet
 * 1 TOhm from every node to ground (rshunt) gives the integrator node and the bias's
 * start node a DC path for Newton; it draws under 1 pA a node.
 .option rshunt=1e12
+* At slow three of the 30 mismatch samples needed more than ngspice's 100 Newton
+* iterations before gmin stepping took over, and gmin stepping then failed.
+.option itl1=500
 .param frac = {(vdd - 1.08) / 0.24}
 .nodeset v(ibias)={0.561 + 0.327 * frac} v(itail1)={0.561 + 0.327 * frac}
 +        v(itail2)={0.561 + 0.327 * frac} v(icm)={0.561 + 0.327 * frac}
