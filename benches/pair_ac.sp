@@ -47,8 +47,10 @@ XDUT  vdd 0 pd eq itail1 itail2 icm ibias w1 fb2 n1 n1 iout_i iout_q idet_i idet
 * gmin stepping and source stepping all failed from the plain guess: the constant-gm
 * core has its zero-current state as well. The guess below is each node's level at slow
 * (frac = 0) and at fast (frac = 1) from this bench's own operating points, taken
-* straight across in vdd; typ falls within 10 mV of it. A nodeset only starts Newton,
-* so every figure below still comes from the circuit's own DC solution.
+* straight across in vdd; typ falls within 10 mV of it. The nodes that follow itail2
+* also take a quadratic in the trim step dk (0 at the preset, grow counts 1.8 trim
+* units), fitted to the trim ends. A nodeset only starts Newton, so every figure
+* below still comes from the circuit's own DC solution.
 * 1 TOhm from every node to ground (rshunt) gives the integrator node and the bias's
 * start node a DC path for Newton; it draws under 1 pA a node.
 .option rshunt=1e12
@@ -56,23 +58,35 @@ XDUT  vdd 0 pd eq itail1 itail2 icm ibias w1 fb2 n1 n1 iout_i iout_q idet_i idet
 * iterations before gmin stepping took over, and gmin stepping then failed.
 .option itl1=500
 .param frac = {(vdd - 1.08) / 0.24}
+.param dk   = {ktrim + 1.8 * vgrow - 1}
 .nodeset v(ibias)={0.561 + 0.327 * frac} v(itail1)={0.561 + 0.327 * frac}
-+        v(itail2)={0.561 + 0.327 * frac} v(icm)={0.561 + 0.327 * frac}
++        v(itail2)={0.561 + 0.327 * frac + dk * (-0.0335 - 0.0234 * frac) + dk * dk * (0.0044 + 0.0028 * frac)}
++        v(icm)={0.561 + 0.327 * frac}
 +        v(xbias.gp)={0.557 + 0.322 * frac} v(xbias.gn)={0.429 - 0.023 * frac}
 +        v(xbias.vc)={0.508 + 0.115 * frac} v(xbias.sr)={1.010 + 0.192 * frac}
 +        v(xbias.start)=0
 .nodeset v(w1)={0.341 - 0.150 * frac} v(fb2)={0.341 - 0.150 * frac}
-+        v(xdut.w2)={0.341 - 0.145 * frac} v(xdut.p2)={0.216 + 0.143 * frac}
++        v(xdut.w2)={0.341 - 0.145 * frac}
++        v(xdut.p2)={0.216 + 0.143 * frac + dk * (-0.0009 + 0.0072 * frac) + dk * dk * (0.0001 - 0.0022 * frac)}
 +        v(xdut.p1)={0.214 + 0.175 * frac} v(n1)={0.214 + 0.187 * frac}
 +        v(xdut.n2)={0.215 + 0.165 * frac}
-+        v(xdut.ga1)={0.347 - 0.140 * frac} v(xdut.ga2)={0.347 - 0.140 * frac}
-+        v(xdut.gp1)={0.599 + 0.358 * frac} v(xdut.gp2)={0.599 + 0.358 * frac}
++        v(xdut.ga1)={0.347 - 0.140 * frac}
++        v(xdut.ga2)={0.347 - 0.140 * frac + dk * (0.0201 + 0.0099 * frac) + dk * dk * (-0.0031 - 0.0009 * frac)}
++        v(xdut.gp1)={0.599 + 0.358 * frac}
++        v(xdut.gp2)={0.599 + 0.358 * frac + dk * (-0.0254 - 0.0176 * frac) + dk * dk * (0.0034 + 0.0028 * frac)}
 +        v(xdut.casn)={0.471 - 0.030 * frac} v(xdut.casp)={0.442 + 0.213 * frac}
 +        v(xdut.nb)={0.320 - 0.132 * frac}
 
 .control
 set num_threads=1
 save i(voi) i(voq) i(vin) i(vfb) v(xdut.p2) v(xdut.n2) v(xdut.p1) v(n1) v(w1) v(fb2) v(xdut.w2)
+
+* Each state below is solved from the nodeset after a reset, so the op that is checked
+* and the one that its ac solves again take the same path. op_dc_error starts at 1,
+* so an op that gives no solution at all stops the run as well.
+
+* ---- preset: operating point, quadrature at 1 MHz, loop gain ----------------------
+let op_dc_error = 1
 op
 let op_dc_error = abs(v(w1) - v(fb2))
 if op_dc_error > 1e-4
@@ -86,9 +100,10 @@ let n2_v = v(xdut.n2)
 let w1_v = v(w1)
 print p1_v n1_v p2_v n2_v w1_v
 
-* ---- quadrature at 1 MHz --------------------------------------------------------
-* Every ac below solves its own operating point; the op before it checks that one.
-ac lin 1 1meg 1meg
+* The loop gain is fb2 over the current injected into w1. itail2 is 0.5 uA fixed plus
+* the AGC trim, and grow adds 0.9 uA at preset. 1 MHz is point 100 of the sweep.
+reset
+ac lin 301 0.5meg 2meg
 let deg = 180/pi
 let qerr = (cph(i(voi)) - cph(i(voq))) * deg - 90
 let qerr = qerr - 360 * floor((qerr + 180) / 360)
@@ -96,58 +111,64 @@ let lag_int = (cph(i(voq)) - cph(v(xdut.p2))) * deg + 90
 let lag_int = lag_int - 360 * floor((lag_int + 180) / 360)
 let lag_ota = (cph(v(xdut.p2) - v(xdut.n2)) - cph(i(voi))) * deg
 let lag_ota = lag_ota - 360 * floor((lag_ota + 180) / 360)
-let quad_err_deg = qerr
-let lag_integrator_deg = lag_int
-let lag_ota2_deg = lag_ota
-print quad_err_deg lag_integrator_deg lag_ota2_deg
-
-* ---- zero-phase loop gain over the trim range and in GROW ------------------------
-* The loop gain is fb2 over the current injected into w1. itail2 is 0.5 uA fixed plus
-* the AGC trim, and grow adds 0.9 uA at preset.
-ac lin 301 0.5meg 2meg
+meas ac quad_err_deg find qerr at=1meg
+meas ac lag_integrator_deg find lag_int at=1meg
+meas ac lag_ota2_deg find lag_ota at=1meg
 let t = i(vfb) / i(vin)
 let tph = cph(t) * 180 / pi
 let tmag = mag(t)
 meas ac f_zero when tph = 0
 meas ac loop_gain find tmag when tph = 0
-print f_zero loop_gain
+print quad_err_deg lag_integrator_deg lag_ota2_deg f_zero loop_gain
+
+* ---- lowest trim ------------------------------------------------------------------
 alterparam ktrim = 0
 reset
+let op_dc_error = 1
 op
 let op_dc_error = abs(v(w1) - v(fb2))
 if op_dc_error > 1e-4
   echo "error: no DC operating point: w1 and fb2 differ by $&op_dc_error V across LDC"
   quit 1
 end
+reset
 ac lin 301 0.5meg 2meg
 let t = i(vfb) / i(vin)
 let tph = cph(t) * 180 / pi
 let tmag = mag(t)
 meas ac loop_gain_trim_min find tmag when tph = 0
 print loop_gain_trim_min
+
+* ---- highest trim -----------------------------------------------------------------
 alterparam ktrim = 3
 reset
+let op_dc_error = 1
 op
 let op_dc_error = abs(v(w1) - v(fb2))
 if op_dc_error > 1e-4
   echo "error: no DC operating point: w1 and fb2 differ by $&op_dc_error V across LDC"
   quit 1
 end
+reset
 ac lin 301 0.5meg 2meg
 let t = i(vfb) / i(vin)
 let tph = cph(t) * 180 / pi
 let tmag = mag(t)
 meas ac loop_gain_trim_max find tmag when tph = 0
 print loop_gain_trim_max
+
+* ---- GROW at the preset -------------------------------------------------------------
 alterparam ktrim = 1
 alterparam vgrow = 1
 reset
+let op_dc_error = 1
 op
 let op_dc_error = abs(v(w1) - v(fb2))
 if op_dc_error > 1e-4
   echo "error: no DC operating point: w1 and fb2 differ by $&op_dc_error V across LDC"
   quit 1
 end
+reset
 ac lin 301 0.5meg 2meg
 let t = i(vfb) / i(vin)
 let tph = cph(t) * 180 / pi
