@@ -5,14 +5,15 @@ CONFIG  := signoff/quadosc.toml
 CORNER  ?= typ
 VENV    := build/venv
 SYSTEM_PYTHON ?= $(shell test -x /usr/bin/python3 && echo /usr/bin/python3 || echo python3)
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # signoff runs the osc post script as python3, so the project's environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all venv sizing typ bench check test signoff clean
+.PHONY: all venv sizing layout layout-png typ bench crossings check test signoff clean rules FORCE
 
-all: venv rtl sizing
+all: venv rtl sizing layout
 
 include rtl/rtl.mk
 
@@ -30,6 +31,16 @@ sizing: build/sizing/gmid_pmos_typ.csv
 build/sizing/gmid_pmos_typ.csv: sizing/gmid.py | venv
 	python3 sizing/gmid.py --out build/sizing
 
+# ---- osc_core layout -------------------------------------------------------------
+# The script takes under a second, so it always runs: a patched copy never meets a stale GDS.
+layout: build/gds/osc_core.gds
+
+build/gds/osc_core.gds: layout/osc_core.py FORCE
+	$(PYTHON_EXE) layout/osc_core.py $@
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/osc_core.gds doc/osc_core_layout.png
+
 # ---- whole circuit at one corner ------------------------------------------------
 typ: venv rtl
 	signoff sim $(CONFIG) osc --corner typ
@@ -37,14 +48,26 @@ typ: venv rtl
 bench: venv rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# ---- LU.b and wide-metal spacing of the drawn core ---------------------------------
+rules: build/gds/osc_core.gds
+	$(PYTHON_EXE) layout/rule_check.py build/gds/osc_core.gds osc_core
+
+# ---- crossing corners and supply ramps, outside CI ---------------------------------
+crossings: venv rtl layout
+	python3 benches/crossings.py
+
 # ---- tests and sign-off ------------------------------------------------------------
 test: venv rtl
 	python3 -m pytest -q tests
 
-signoff: venv rtl
-	signoff run $(CONFIG)
+# Every configuration in signoff/ runs whole; the drawn core goes first, since the
+# models configuration simulates its extraction.
+SIGNOFF_CONFIGS := signoff/osc_core.toml $(CONFIG)
 
-check: all test signoff
+signoff: venv rtl layout
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+check: all test rules signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

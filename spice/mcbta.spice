@@ -23,22 +23,18 @@ XMDA1 sa    ga    vss   vss sg13_lv_nmos w=3u l=1u          $ weak inversion, bo
 XMDA2 ga    casn  sa    vss sg13_lv_nmos w=3u l=0.5u
 XMDB1 sb    gb    vss   vss sg13_lv_nmos w=3u l=1u
 XMDB2 gb    casn  sb    vss sg13_lv_nmos w=3u l=0.5u
-XCWA  ga    vss   cparasitic c=5f
-XCWB  gb    vss   cparasitic c=5f
 
 * db copy into the PMOS source diode of every z copy
 XMCB1 sc    gb    vss   vss sg13_lv_nmos w=3u l=1u
 XMCB2 gp    casn  sc    vss sg13_lv_nmos w=3u l=0.5u
 XMPD1 tp    gp    vdd   vdd sg13_lv_pmos w=4u l=1u          $ source diode, gm/ID 16 at 1.5 uA
 XMPD2 gp    casp  tp    vdd sg13_lv_pmos w=4u l=0.5u
-XCWP  gp    vss   cparasitic c=5f
 
 * conveyor input: Ib = 2 uA into w, cascoded diode takes Ib + Iw
 XMWS1 ws    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4     $ 4 units of 0.5 uA
 XMWS2 w     casp  ws    vdd sg13_lv_pmos w=4u l=0.5u
 XMWD1 swd   w     vss   vss sg13_lv_nmos w=4u l=1u          $ 1 to 3 uA over the swing, 17 kOhm at w
 XMWD2 w     casn  swd   vss sg13_lv_nmos w=4u l=0.5u
-XCWW  w     vss   cparasitic c=5f
 
 * conveyor copy into p
 XMPS1 ps    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4

@@ -26,10 +26,6 @@ XMBP  casp  nb    vss   vss sg13_lv_nmos w=2u   l=2u        $ 0.5 uA out of the 
 XMBPD casp  casp  vdd   vdd sg13_lv_pmos w=0.5u l=4u
 XMBOC casn  pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 XMBON nb    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
-XCW1  casn  vss   cparasitic c=5f
-XCW2  casp  vss   cparasitic c=5f
-XCW3  ibias vss   cparasitic c=5f
-XCW4  nb    vss   cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * common-mode current into p1 and the n2 reference
@@ -40,7 +36,6 @@ XMC1  cs1   icm   vdd   vdd sg13_lv_pmos w=12u l=2u ng=12   $ 6 uA lifts p1 to 0
 XMC1C p1    casp  cs1   vdd sg13_lv_pmos w=12u l=0.5u ng=4
 XMC2  cs2   icm   vdd   vdd sg13_lv_pmos w=2u  l=2u ng=2    $ 1 uA into six R1 units: n2 = p1
 XMC2C n2    casp  cs2   vdd sg13_lv_pmos w=2u  l=0.5u
-XCW5  icm   vss   cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * R1, C1, C2 and the n2 reference
@@ -71,10 +66,6 @@ X1F   vdd vss fb1    ga1 gp1 casp casn mcbta_z
 X1W   vdd vss w2     ga1 gp1 casp casn mcbta_z
 X1Q   vdd vss iout_q ga1 gp1 casp casn mcbta_z
 X1D   vdd vss idet_q ga1 gp1 casp casn mcbta_zh
-XCW6  p1    vss   cparasitic c=5f
-XCW7  n1    vss   cparasitic c=5f
-XCW8  w1    vss   cparasitic c=5f
-XCW9  fb1   vss   cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * MCBTA2, integrator
@@ -84,8 +75,4 @@ X2    vdd vss pdb pd itail2 ibias casp casn w2 p2 n2 vdd ga2 gp2 mcbta
 X2F   vdd vss fb2    ga2 gp2 casp casn mcbta_z
 X2I   vdd vss iout_i ga2 gp2 casp casn mcbta_z
 X2D   vdd vss idet_i ga2 gp2 casp casn mcbta_zh
-XCW10 p2    vss   cparasitic c=5f
-XCW11 n2    vss   cparasitic c=5f
-XCW12 w2    vss   cparasitic c=5f
-XCW13 fb2   vss   cparasitic c=5f
 .ends osc_core
