@@ -28,7 +28,7 @@ BENCHES = [
     ("pd", CORNERS, ["idd_na"], []),
     ("por_start", CORNERS, ["por_us"], []),
     ("shifter", CORNERS, ["delay_ns"], []),
-    ("supply_ramp", SIGNED_OFF, ["wake_us", "ready_early_pct", "timeout_seen", "amp_err_pct"],
+    ("supply_ramp", SIGNED_OFF, ["wake_us", "ready_early_pct", "timeout_seen", "ready_lost", "amp_err_pct"],
      ["--at", "tramp=1u,100u"]),
 ]
 
@@ -45,13 +45,15 @@ def run(bench, corner, extra, out):
 
 
 def figures(folder, names):
-    found = {name: [] for name in names}
-    for log in sorted(folder.glob(f"spec/*/*/run.log")):
+    """Figures of each run folder of a call, keyed by its sweep (the folder name past the corner)."""
+    runs = {}
+    for log in sorted(folder.glob("spec/*/*/run.log")):
+        found = runs.setdefault(log.parent.name, {name: [] for name in names})
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line)
             if match and match.group(1) in found:
                 found[match.group(1)].append(match.group(2))
-    return found
+    return runs
 
 
 def summary(values):
@@ -79,10 +81,14 @@ def table(results, header):
                 rows.append(f"{match.group(1)} {match.group(2)} ({match.group(3)} {match.group(4)}; {match.group(5)})")
         if code != 0:
             rows.append(f"signoff sim exited {code}")
-        shown = figures(folder, names)
-        text = ", ".join(f"{name} {summary(values)}" for name, values in shown.items())
-        lines += [f"   * - {bench}", f"     - {corner}", f"     - {'; '.join(rows) or 'no row'}",
-                  f"     - {text}"]
+        runs = figures(folder, names) or {corner: {name: [] for name in names}}
+        if len(runs) > 4:
+            merged = {name: [value for shown in runs.values() for value in shown[name]] for name in names}
+            runs = {f"{corner}, {len(runs)} sweep points": merged}
+        for number, (run_name, shown) in enumerate(sorted(runs.items())):
+            text = ", ".join(f"{name} {summary(values)}" for name, values in shown.items())
+            judged = ("; ".join(rows) or "no row") if number == 0 else "as above"
+            lines += [f"   * - {bench}", f"     - {run_name}", f"     - {judged}", f"     - {text}"]
     return "\n".join(lines) + "\n"
 
 
