@@ -56,13 +56,79 @@ operating point, so no sample is a circuit that fails to start. Four of these
 transients (samples 3, 8, 10 and 22) stopped at the release with a timestep too
 small at reltol 1e-3 and ran through at reltol 1e-4.
 
-Still open
-----------
+Extracted core
+--------------
 
-Sample 11 at slow finds no operating point at the lowest trim. The same sample
-settles from power-down at that trim to a clean DC state (w1 0.331 V, p2 0.196 V,
-transient of 30 us, scratch copy), so the circuit has that operating point and
-Newton does not reach it from the guess. The 29 others give a GROW loop gain of
-1.16 or more, a lowest-trim loop gain of 0.84 or less and a highest-trim loop gain
-of 1.19 or more. The rows loop_start, trim_low and trim_high stay at typ and fast,
-and slow stays on the pending list.
+With osc_core simulated as its extracted layout, the bench took about 26 s of CPU a
+run, because most of its operating points went through gmin stepping. At typ the
+preset took 4138 Newton iterations (7.4 s, solved twice): Newton failed after its
+500 iterations, dynamic gmin stepping failed and true gmin stepping completed. The
+nodeset held only 23 nets, and the MCBTAs' inner nets (tails, cascode sources,
+mirror nodes) were left to ngspice's own guess.
+
+The nodeset now holds every named net of cgm_bias and of the extracted osc_core, 94
+in all. Each level comes from the bench's own operating points of the four states
+at slow, typ and fast, and follows a quadratic in vdd through the three corners.
+The nets that move with the trim add their steps to the two trim ends and to GROW.
+Every operating point of the nominal corners then converges by Newton alone in 5
+iterations (6 at slow), and no sample at any corner needs gmin stepping. Loop break,
+sweep, checks and the reset before each state are unchanged.
+
+The core's inner nets carry their extracted names (x1_tail for x1.tail), and ngspice
+stops on a nodeset of a net that does not exist, so the bench now runs on the
+extracted osc_core only. ``signoff sim --schematic`` of pair_ac stops with an error
+at the first such nodeset. The schematic's sample 11 at slow, which found no
+operating point at the lowest trim, is therefore no longer run, and on the
+extracted core that sample solves.
+
+The CPU time (user) on the extracted osc_core is given in the following table.
+The nominal runs are
+``signoff sim signoff/quadosc.toml pair_ac --corner CORNER --samples 0`` into
+build/h_pairac/base_CORNER0 (before) and build/h_pairac/final_CORNER0 (after). The
+old bench at slow was run on the 30 sample decks by ngspice alone
+(build/h_pairac/old_s30), and the new one by ``signoff sim`` with 30 samples
+(build/h_pairac/final_CORNER30).
+
+==========================================  ==========  ==========
+Run                                         Before      After
+==========================================  ==========  ==========
+one nominal corner, ``signoff sim`` call    27.4 s      6.6 s
+typ nominal, ngspice alone                  24.6 s      4.6 s
+30 samples at slow, ngspice alone           770 s       --
+30 samples at typ, ``signoff sim`` call     --          155.0 s
+30 samples at slow, ``signoff sim`` call    --          154.5 s
+30 samples at fast, ``signoff sim`` call    --          154.3 s
+==========================================  ==========  ==========
+
+The old bench at slow took 5.8 to 81 s a sample (25.7 s on average), and 19 of its
+30 samples went through gmin stepping. It still solved every sample on the
+extracted core, sample 11 at the lowest trim included. The new bench takes about
+5.2 s a run, so 30 samples at three corners take about 7.7 CPU-minutes.
+
+Every printed figure of the nominal corners is the same before and after to the
+five digits printed, except for changes of at most 2e-5 in quad_err_deg (typ),
+loop_gain_trim_min (typ and fast) and loop_gain (fast). Over the 30 samples at slow
+the two benches differ by at most 2.2e-4 in a loop gain and 6.5e-4 deg in
+quad_err_deg, which is within the Newton tolerance (reltol 1e-3).
+
+Figures
+-------
+
+Every sample at every corner solved all four states. The worst values over 30
+mismatch samples on the extracted osc_core with the cgm_bias schematic, from
+``signoff sim signoff/quadosc.toml pair_ac --corner CORNER -j 2 --out
+build/h_pairac/final_CORNER30``, are given in the following table.
+
+==========  ==================  =======  ======  ======  ======
+Row         Figure              Worst    typ     slow    fast
+==========  ==================  =======  ======  ======  ======
+loop_start  loop_gain_grow      min      1.300   1.223   1.267
+trim_low    loop_gain_trim_min  max      0.763   0.761   0.704
+trim_high   loop_gain_trim_max  min      1.345   1.249   1.313
+quad_mm     quad_err_deg        3 sigma  -0.568  0.766   -1.482
+==========  ==================  =======  ======  ======  ======
+
+The loop rows are met at slow as well, so slow can join their corners. The
+quadrature rows are judged at typ only. At fast, outside that row's corners, the
+3-sigma bound of -1.48 deg lies outside the 1 deg of quad_mm_fine, and the nominal
+fast figure is -1.16 deg before and after this change.
