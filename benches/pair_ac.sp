@@ -58,8 +58,8 @@ XDUT  vdd 0 pd eq itail1 itail2 icm ibias w1 fb2 n1 n1 iout_i iout_q idet_i idet
 +        v(xbias.gp)={0.557 + 0.322 * frac} v(xbias.gn)={0.429 - 0.023 * frac}
 +        v(xbias.vc)={0.508 + 0.115 * frac} v(xbias.sr)={1.010 + 0.192 * frac}
 +        v(xbias.start)=0
-.nodeset v(w1)={0.341 - 0.150 * frac} v(fb2)={0.341 - 0.150 * frac}
-+        v(xdut.w2)={0.341 - 0.145 * frac} v(xdut.p2)={0.216 + 0.143 * frac}
+.nodeset v(w1)={0.404 - 0.100 * frac} v(fb2)={0.404 - 0.100 * frac}
++        v(xdut.w2)={0.404 - 0.100 * frac} v(xdut.p2)={0.216 + 0.143 * frac}
 +        v(xdut.p1)={0.214 + 0.175 * frac} v(n1)={0.214 + 0.187 * frac}
 +        v(xdut.n2)={0.215 + 0.165 * frac}
 +        v(xdut.ga1)={0.347 - 0.140 * frac} v(xdut.ga2)={0.347 - 0.140 * frac}

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * mcbta  differential-pair OTA and class-A current conveyor
 * ------------------------------------------------------------------------------
-.subckt mcbta vdd vss pdb pd itail bp casp casn w p n nc ga gp
+.subckt mcbta vdd vss pdb pd itail bp casp casn nk w p n nc ga gp
 
 * tail mirror, 1 uA in, 3 uA out
 XMTD  itail itail vdd   vdd sg13_lv_pmos w=2u  l=2u ng=2    $ port diode, gm/ID 12
@@ -34,22 +34,27 @@ XMPD2 gp    casp  tp    vdd sg13_lv_pmos w=4u l=0.5u
 XCWP  gp    vss   cparasitic c=5f
 
 * conveyor input: Ib = 2 uA into w, cascoded diode takes Ib + Iw
-XMWS1 ws    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4     $ 4 units of 0.5 uA
-XMWS2 w     casp  ws    vdd sg13_lv_pmos w=4u l=0.5u
-XMWD1 swd   w     vss   vss sg13_lv_nmos w=4u l=1u          $ 1 to 3 uA over the swing, 17 kOhm at w
+* The diode's gate gw sits 1 uA times XRW below w. The NMOS cascodes of the z copies
+* that feed w need about 8 kT/q under it, more than the diode's VGS at fast.
+XMWS1 ws    bp    vdd   vdd sg13_lv_pmos w=6u l=2u ng=6     $ 6 units: Ib and the 1 uA of the shift
+XMWS2 w     casp  ws    vdd sg13_lv_pmos w=6u l=0.5u
+XMWD1 swd   gw    vss   vss sg13_lv_nmos w=4u l=1u          $ 1 to 3 uA over the swing, 17 kOhm at w
 XMWD2 w     casn  swd   vss sg13_lv_nmos w=4u l=0.5u
+XRW   w     gw    vss  rppd w=0.5u l=170u                    $ 88 kOhm: w 78 mV above gw at fast, 91 mV at slow
+XMWK  gw    nk    vss   vss sg13_lv_nmos w=4u l=2u ng=2     $ shift sink, matches XMBKD in the bias
 XCWW  w     vss   cparasitic c=5f
+XCWG  gw    vss   cparasitic c=5f
 
 * conveyor copy into p
 XMPS1 ps    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4
 XMPS2 p     casp  ps    vdd sg13_lv_pmos w=4u l=0.5u
-XMPK1 spk   w     vss   vss sg13_lv_nmos w=4u l=1u
+XMPK1 spk   gw    vss   vss sg13_lv_nmos w=4u l=1u
 XMPK2 p     casn  spk   vss sg13_lv_nmos w=4u l=0.5u        $ cascode: p2 loss sets the integrator phase
 
 * conveyor copy into n, or to a rail where nc is tied off
 XMNS1 ns    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4
 XMNS2 nc    casp  ns    vdd sg13_lv_pmos w=4u l=0.5u
-XMNK1 snk   w     vss   vss sg13_lv_nmos w=4u l=1u
+XMNK1 snk   gw    vss   vss sg13_lv_nmos w=4u l=1u
 XMNK2 nc    casn  snk   vss sg13_lv_nmos w=4u l=0.5u
 
 * power-down clamps

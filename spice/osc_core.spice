@@ -24,12 +24,17 @@ XMBM  nb    ibias vdd   vdd sg13_lv_pmos w=1u   l=2u
 XMBMD nb    nb    vss   vss sg13_lv_nmos w=2u   l=2u
 XMBP  casp  nb    vss   vss sg13_lv_nmos w=2u   l=2u        $ 0.5 uA out of the casp diode
 XMBPD casp  casp  vdd   vdd sg13_lv_pmos w=0.5u l=4u
+XMBK1 kb    ibias vdd   vdd sg13_lv_pmos w=2u   l=2u ng=2   $ 1 uA, two conveyor source units
+XMBK2 nk    casp  kb    vdd sg13_lv_pmos w=2u   l=0.5u
+XMBKD nk    nk    vss   vss sg13_lv_nmos w=4u   l=2u ng=2   $ gate of the conveyor shift sinks
 XMBOC casn  pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 XMBON nb    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
+XMBOK nk    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 XCW1  casn  vss   cparasitic c=5f
 XCW2  casp  vss   cparasitic c=5f
 XCW3  ibias vss   cparasitic c=5f
 XCW4  nb    vss   cparasitic c=5f
+XCW14 nk    vss   cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * common-mode current into p1 and the n2 reference
@@ -66,7 +71,7 @@ XMEQ2 p2    eq    n2    vss sg13_lv_nmos w=0.5u l=0.13u
 * ------------------------------------------------------------------------------
 * MCBTA1, all-pass
 * ------------------------------------------------------------------------------
-X1    vdd vss pdb pd itail1 ibias casp casn w1 p1 n1 n1 ga1 gp1 mcbta
+X1    vdd vss pdb pd itail1 ibias casp casn nk w1 p1 n1 n1 ga1 gp1 mcbta
 X1F   vdd vss fb1    ga1 gp1 casp casn mcbta_z
 X1W   vdd vss w2     ga1 gp1 casp casn mcbta_z
 X1Q   vdd vss iout_q ga1 gp1 casp casn mcbta_z
@@ -80,7 +85,7 @@ XCW9  fb1   vss   cparasitic c=5f
 * MCBTA2, integrator
 * ------------------------------------------------------------------------------
 * Its n copy is sent to vdd, so n2 carries no signal current.
-X2    vdd vss pdb pd itail2 ibias casp casn w2 p2 n2 vdd ga2 gp2 mcbta
+X2    vdd vss pdb pd itail2 ibias casp casn nk w2 p2 n2 vdd ga2 gp2 mcbta
 X2F   vdd vss fb2    ga2 gp2 casp casn mcbta_z
 X2I   vdd vss iout_i ga2 gp2 casp casn mcbta_z
 X2D   vdd vss idet_i ga2 gp2 casp casn mcbta_zh
