@@ -55,5 +55,107 @@ What a fix needs
 w must rise by about 0.1 V at fast while the conveyor devices stay in weak
 inversion at slow, or the copies that feed w need a sink with less headroom, for
 instance a bottom drain voltage that tracks 4 kT/q instead of the casn diode's
-0.101 V at slow and 0.174 V at fast. Either one changes the bias of every NMOS
-cascode of the core, so the row stays on signoff/pending with its figure.
+0.101 V at slow and 0.174 V at fast. A casn that tracks 4 kT/q would take the slow
+bottom devices to 0.08 V, so the fix is a change of the conveyor input instead.
+
+Attempts 2 and 3 were first run in the same cut of the osc bench, with xtrtol=7
+added to the options, and the figures are again taken over 38 to 49 us (schematic).
+The chosen one was then run in the osc bench itself.
+
+Attempt 2: a resistor in series with the conveyor diode
+-------------------------------------------------------
+
+An rppd between w and the drain of the diode's cascode, with the diode's gate and
+its p and n copies on the far end, lifts w by the diode current times R. No current
+is added and no new match is needed. THD of iout_i and iout_q in percent, cut runs:
+
+==============  ============  ============  ==============  ================
+rppd (um)       fast          slow          quad at fast    freq at fast
+==============  ============  ============  ==============  ================
+none (before)   1.25, 2.11    0.87, 1.60    -0.50 deg       1.203 MHz
+0.5 / 150       0.88, 1.06    0.92, 1.71    -1.44 deg       1.166 MHz
+0.5 / 200       0.81, 0.91                  -1.82 deg       1.151 MHz
+==============  ============  ============  ==============  ================
+
+The shift follows the signal, since the diode current runs from 1 to 3 uA, so w
+swings from 0.28 to 0.45 V at fast with 150 um. The larger swing costs 0.9 to 1.3
+degrees of quadrature and 3 to 4 % of frequency at fast, as expected from the
+capacitance at w taking a current in quadrature with the signal. An offset of
+-0.24 uA on iout_i and an HD2 of 0.9 to 1.0 % are still left at fast. At slow the
+top of w reaches 0.56 V and the HD3 of iout_q rises to 1.64 %.
+
+Attempt 3: a level-shifted diode gate
+-------------------------------------
+
+The cascode's drain stays on w, and the gates of the diode and of its p and n
+copies move to a node gw that an rppd (0.5 um by 170 um, 88 kOhm) joins to w. A sink
+draws 1 uA from gw, and two more source units (1 uA) are added to w, so the diode
+still takes Ib + Iw. The shift is then constant over the cycle (78 mV at fast and
+91 mV at slow with the ideal 1 uA bias of the loops bench), and w swings as little
+as before.
+
+With the sink mirrored from nb, the NMOS diode of the casp bias, the cut gave 0.53
+and 0.42 % at fast but an offset of +0.155 uA on iout_i at slow (+0.026 uA before),
+a systematic mismatch between the sink and the added source units. The sink now mirrors a
+bias leg of its own (XMBK1, XMBK2, XMBKD in osc_core), two source units cascoded by
+casp into an NMOS diode of the sink's size, which leaves +0.066 uA at slow. In the
+cut this version gave 0.65 and 0.69 % at fast. Its slow cut figures (1.78 and
+1.90 %, mostly HD2) were taken before READY rose at 49.1 us, so they are not settled
+figures. An ideal 90 mV source in the place of the rppd and sink gave 0.60 and
+0.69 % at fast in the cut, so the rppd and sink lose little against an ideal shift.
+
+The diode with its shifted gate forms a loop through the rppd and the gate
+capacitance. Broken at the diode's drain in a copy of the loops bench, it crosses
+unity near 43 MHz with 61 degrees of phase margin at fast and 50 degrees at slow
+(schematic), against 82 degrees at slow before the change.
+
+The osc bench (``signoff sim``, with xtrtol=7 added to the options, schematic) then
+gave the figures below for attempt 3. Amplitude and THD are given for iout_i and
+iout_q, and wake for the three timed releases.
+
+==================  ==============  ==============  ==============
+Figure              typ             slow            fast
+==================  ==============  ==============  ==============
+THD (%)             0.55, 0.65      0.73, 1.58      0.66, 0.70
+amp (uA)            0.969, 0.937    0.989, 0.934    0.938, 0.901
+freq (MHz)          1.001           0.826           1.199
+quad (deg)          -0.08           0.15            -0.63
+idd (uA)            55.2            38.3            76.6
+wake (us)           41.6 to 42.6    45.0 to 47.1    37.1 to 39.0
+wake_amp (%)        0.33 to 1.10    0.81, two nan   0.59 to 1.28
+agc_step (%)        0.11            4.32            0.38
+==================  ==============  ==============  ==============
+
+The THD row is met at every corner, and the fast and typical corners meet 1.4 %.
+The slow figure of iout_q is the HD3 of the all-pass stage, which the change leaves
+as it was (1.61 % before). It comes from p1 and n1, whose lowest points (0.16 and
+0.13 V at slow) leave the NMOS cascodes of the p and n copies and of fb1 in triode.
+
+The change costs 3.6 uA at typical. Wake-up is 6 to 8 us slower at every corner.
+After the AGC changes from fast to normal speed, the envelope falls further than
+before (from 0.966 to 0.714 uA within 3 us in the cut at fast, against 0.941 to
+0.846 uA before the change), and the normal speed then takes about 16 us to bring it
+back into the amp_good window. At slow READY
+rises 0.9 us and 4.9 us before the pd pulses of the osc bench at 50 and 100 us, so
+the envelope after READY is too short to be judged on those two releases and the
+wake_amp row is not measured there. The cause of the larger fall is not yet known.
+
+The levels bench puts w1 at 0.404, 0.351 and 0.304 V at slow, typ and fast (0.341,
+0.263 and 0.191 V before). The bottom devices keep their drain voltage at slow
+(0.101 V for the pair loads and p copies, 0.108 V for the conveyor diode, against
+0.101 and 0.106 V before), since casn is unchanged.
+
+The ready_mm bench at typ (5 whole-circuit mismatch samples) gives wake-up times of
+21.1 to 43.1 us (21.1 to 49.6 us before) and amp_err_pct of 5.2 to 21.8 %, with two
+samples above 10 % as before. The pd bench at fast gives 118.3 nA (117.5 nA before).
+
+The loops bench gives an all-pass phase margin of 92.5, 92.6 and 92.4 degrees at
+typ, slow and fast (92.6 before). In pair_ac with 30 mismatch samples, loop_start is
+at least 1.265 at typ and 1.282 at fast, trim_low at most 0.781 and 0.753, and
+trim_high at least 1.311 and 1.332, and quad_mm is -0.40 degrees (3 sigma) at typ
+and -0.88 degrees at fast. The starting guess of pair_ac was moved to the new w
+levels (0.404 V at slow, 0.304 V at fast), without which Newton found no operating
+point at slow.
+
+Every figure of attempt 3 comes from the schematic. The whole sign-off run, the
+other corners of ready_mm and the drawn core were not run with this change.
