@@ -111,7 +111,8 @@ unity near 43 MHz with 61 degrees of phase margin at fast and 50 degrees at slow
 
 The osc bench (``signoff sim``, with xtrtol=7 added to the options, schematic) then
 gave the figures below for attempt 3. Amplitude and THD are given for iout_i and
-iout_q, and wake for the three timed releases.
+iout_q, and wake for the three timed releases. The typ and fast runs lacked the 5 fF
+wire estimate on nk, and the slow run with it gave the same figures.
 
 ==================  ==============  ==============  ==============
 Figure              typ             slow            fast
@@ -139,6 +140,8 @@ back into the amp_good window. At slow READY
 rises 0.9 us and 4.9 us before the pd pulses of the osc bench at 50 and 100 us, so
 the envelope after READY is too short to be judged on those two releases and the
 wake_amp row is not measured there. The cause of the larger fall is not yet known.
+A shorter rppd (0.5 um by 130 um) gave the same wake-up at slow (46.0 to 47.1 us,
+THD 0.75 and 1.56 %), so the slower wake-up does not follow the size of the shift.
 
 The levels bench puts w1 at 0.404, 0.351 and 0.304 V at slow, typ and fast (0.341,
 0.263 and 0.191 V before). The bottom devices keep their drain voltage at slow
