@@ -96,9 +96,10 @@ as before.
 
 With the sink mirrored from nb, the NMOS diode of the casp bias, the cut gave 0.53
 and 0.42 % at fast but an offset of +0.155 uA on iout_i at slow (+0.026 uA before),
-a systematic mismatch between the sink and the added source units. The sink now mirrors a
-bias leg of its own (XMBK1, XMBK2, XMBKD in osc_core), two source units cascoded by
-casp into an NMOS diode of the sink's size, which leaves +0.066 uA at slow. In the
+a systematic mismatch between the sink and the added source units. The sink now
+mirrors a bias leg of its own (XMBK1, XMBK2, XMBKD in osc_core), two source units
+cascoded by casp into an NMOS diode of the sink's size, which leaves +0.066 uA at
+slow. In the
 cut this version gave 0.65 and 0.69 % at fast. Its slow cut figures (1.78 and
 1.90 %, mostly HD2) were taken before READY rose at 49.1 us, so they are not settled
 figures. An ideal 90 mV source in the place of the rppd and sink gave 0.60 and
@@ -129,17 +130,18 @@ agc_step (%)        0.11            4.32            0.38
 
 The THD row is met at every corner, and the fast and typical corners meet 1.4 %.
 The slow figure of iout_q is the HD3 of the all-pass stage, which the change leaves
-as it was (1.61 % before). It comes from p1 and n1, whose lowest points (0.16 and
-0.13 V at slow) leave the NMOS cascodes of the p and n copies and of fb1 in triode.
+as it was (1.61 % before). In the cut at slow the OTA input p1 - n1 already carries
+1.27 % HD3, and the lowest points of p1 and n1 (0.16 and 0.13 V) leave the NMOS
+cascodes of the p and n copies and of fb1 only 0.01 to 0.06 V, which makes them the
+likely source.
 
 The change costs 3.6 uA at typical. Wake-up is 6 to 8 us slower at every corner.
 After the AGC changes from fast to normal speed, the envelope falls further than
 before (from 0.966 to 0.714 uA within 3 us in the cut at fast, against 0.941 to
 0.846 uA before the change), and the normal speed then takes about 16 us to bring it
-back into the amp_good window. At slow READY
-rises 0.9 us and 4.9 us before the pd pulses of the osc bench at 50 and 100 us, so
-the envelope after READY is too short to be judged on those two releases and the
-wake_amp row is not measured there. The cause of the larger fall is not yet known.
+back into the amp_good window. At slow READY rises 0.9 us and 4.9 us before the pd
+pulses of the osc bench at 50 and 100 us, so the envelope after READY is too short
+to be judged on those two releases and the wake_amp row is not measured there. The cause of the larger fall is not yet known.
 A shorter rppd (0.5 um by 130 um) gave the same wake-up at slow (46.0 to 47.1 us,
 THD 0.75 and 1.56 %), so the slower wake-up does not follow the size of the shift.
 
