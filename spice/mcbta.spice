@@ -70,11 +70,17 @@ XMZN2 z     casn  sz    vss sg13_lv_nmos w=3u l=0.5u
 .ends mcbta_z
 
 * ------------------------------------------------------------------------------
-* mcbta_zh  half-size output copy for the detector
+* mcbta_zh  half output copy for the detector
 * ------------------------------------------------------------------------------
+* Each half is two full-size copy devices in series, which gives half the current
+* at four times the area of a half-width device. The AGC holds the detector
+* copies at their target, so their ratio to the output copies sets the output
+* amplitude, and half-width devices left 4 % (one sigma) in that ratio.
 .subckt mcbta_zh vdd vss z ga gp casp casn
-XMZP1 tz    gp    vdd   vdd sg13_lv_pmos w=2u l=1u
+XMZP1 tz1   gp    vdd   vdd sg13_lv_pmos w=4u l=1u
+XMZP3 tz    gp    tz1   vdd sg13_lv_pmos w=4u l=1u
 XMZP2 z     casp  tz    vdd sg13_lv_pmos w=2u l=0.5u
-XMZN1 sz    ga    vss   vss sg13_lv_nmos w=1.5u l=1u
+XMZN1 sz1   ga    vss   vss sg13_lv_nmos w=3u l=1u
+XMZN3 sz    ga    sz1   vss sg13_lv_nmos w=3u l=1u
 XMZN2 z     casn  sz    vss sg13_lv_nmos w=1.5u l=0.5u
 .ends mcbta_zh
