@@ -100,8 +100,8 @@ XSsc     sc_d    d2       vss   vss agc_copy_stack w=3u ng=6
 XMscfc   sp      d2c      scf_d vss sg13_lv_nmos w=8u l=10u ng=16
 XSscf    scf_d   d2       scf_s vss agc_copy_stack w=8u ng=16
 XMscfs   scf_s   fast     vss   vss sg13_lv_nmos w=0.5u l=0.5u
-XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=0.5u l=1.5u      $ 6 nA: small, pole near 1.6 MHz in normal speed
-XMsp     vc      sp       vdd   vdd sg13_lv_pmos w=0.5u l=1.5u
+XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=1u l=3u          $ 6 nA, pole near 0.5 MHz in normal speed
+XMsp     vc      sp       vdd   vdd sg13_lv_pmos w=1u l=3u
 XMspo    sp      pdb      vdd   vdd sg13_lv_pmos w=0.3u l=0.5u
 
 * ------------------------------------------------------------------------------
