@@ -74,11 +74,11 @@ XMn_i    neg_i   stack_top idet_i vss sg13_lv_nmos w=2u l=0.5u   $ sources the n
 XMp_i    pos_i   stack_bot idet_i vdd sg13_lv_pmos w=2u l=0.5u   $ sinks the positive half
 XDneg_i  neg_i   neg_i   vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2   $ PMOS signal unit 4u/4u, L for matching
 XDpos_i  pos_i   pos_i   low_i vss sg13_lv_nmos w=8u   l=1u          $ wide cascode diode, little headroom
-XDlow_i  low_i   low_i   vss  vss  sg13_lv_nmos w=4u   l=2u ng=2
+XDlow_i  low_i   low_i   vss  vss  sg13_lv_nmos w=8u   l=4u ng=4
 XMcas_i  fsw_i   pos_i   mid_i vss sg13_lv_nmos w=8u   l=1u          $ holds the copy at the diode's Vds
 XSf_i    fold_i  pdb     fsm_i vss sg13_lv_nmos w=0.5u l=0.13u     $ two narrow switches: the wide cascode leaks 16 nA off
 XSf2_i   fsm_i   pdb     fsw_i vss sg13_lv_nmos w=0.5u l=0.13u
-XMfold_i mid_i   low_i   vss  vss  sg13_lv_nmos w=4u   l=2u ng=2
+XMfold_i mid_i   low_i   vss  vss  sg13_lv_nmos w=8u   l=4u ng=4
 XDfold_i fold_i  fold_i  vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
 XMdn_i   vdet    neg_i   vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
 XMdp_i   vdet    fold_i  vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
@@ -94,11 +94,11 @@ XMn_q    neg_q   stack_top idet_q vss sg13_lv_nmos w=2u l=0.5u
 XMp_q    pos_q   stack_bot idet_q vdd sg13_lv_pmos w=2u l=0.5u
 XDneg_q  neg_q   neg_q   vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
 XDpos_q  pos_q   pos_q   low_q vss sg13_lv_nmos w=8u   l=1u          $ wide cascode diode, little headroom
-XDlow_q  low_q   low_q   vss  vss  sg13_lv_nmos w=4u   l=2u ng=2
+XDlow_q  low_q   low_q   vss  vss  sg13_lv_nmos w=8u   l=4u ng=4
 XMcas_q  fsw_q   pos_q   mid_q vss sg13_lv_nmos w=8u   l=1u
 XSf_q    fold_q  pdb     fsm_q vss sg13_lv_nmos w=0.5u l=0.13u
 XSf2_q   fsm_q   pdb     fsw_q vss sg13_lv_nmos w=0.5u l=0.13u          $ holds the copy at the diode's Vds
-XMfold_q mid_q   low_q   vss  vss  sg13_lv_nmos w=4u   l=2u ng=2
+XMfold_q mid_q   low_q   vss  vss  sg13_lv_nmos w=8u   l=4u ng=4
 XDfold_q fold_q  fold_q  vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
 XMdn_q   vdet    neg_q   vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
 XMdp_q   vdet    fold_q  vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
@@ -106,6 +106,34 @@ XMcn_q   vcmp    neg_q   vdd  vdd  sg13_lv_pmos w=4u   l=4u
 XMcp_q   vcmp    fold_q  vdd  vdd  sg13_lv_pmos w=4u   l=4u
 XMnup_q  neg_q   pdb     vdd  vdd  sg13_lv_pmos w=1u   l=0.5u
 XMfup_q  fold_q  pdb     vdd  vdd  sg13_lv_pmos w=1u   l=0.5u
+
+* ------------------------------------------------------------------------------
+* DC servo on each input
+* ------------------------------------------------------------------------------
+* The core's offsets put up to a few hundred nA of DC on each detector copy, and
+* a full-wave rectifier reads A sin + D high by about D^2/2A, so the AGC set the
+* outputs up to 25 % low. Sixteenth copies of the two halves integrate the input's
+* DC on Cdc, and Mdc takes it out of the input against a standing 0.4 uA source.
+* Mdc is a copy of the iref diode, which runs in every state, and power-down holds
+* Cdc at that diode's gate, so the servo starts at zero correction. The loop is
+* estimated to cross near 80 kHz, and its f0 ripple is 90 degrees from the signal.
+XMsn_i   sn_i    neg_i     vdd  vdd  sg13_lv_pmos w=0.5u l=4u        $ negative half
+XMsnd_i  sn_i    sn_i      vss  vss  sg13_lv_nmos w=0.5u l=4u
+XMsnm_i  dc_i    sn_i      vss  vss  sg13_lv_nmos w=0.5u l=4u
+XMsp_i   dc_i    fold_i    vdd  vdd  sg13_lv_pmos w=0.5u l=4u        $ positive half
+XCdc_i   dc_i    vss       cap_cmim w=32u l=32u                      $ 1.5 pF
+XSdc_i   dc_i    pd        iref_low vss sg13_lv_nmos w=0.15u l=0.13u
+XMdc_i   idet_i  dc_i      vss  vss  sg13_lv_nmos w=18u  l=8u ng=9   $ 9/22 of iref
+XMds_i   idet_i  ibias     vdd  vdd  sg13_lv_pmos w=8u   l=2u ng=8   $ 0.4 uA standing source
+
+XMsn_q   sn_q    neg_q     vdd  vdd  sg13_lv_pmos w=0.5u l=4u
+XMsnd_q  sn_q    sn_q      vss  vss  sg13_lv_nmos w=0.5u l=4u
+XMsnm_q  dc_q    sn_q      vss  vss  sg13_lv_nmos w=0.5u l=4u
+XMsp_q   dc_q    fold_q    vdd  vdd  sg13_lv_pmos w=0.5u l=4u
+XCdc_q   dc_q    vss       cap_cmim w=32u l=32u
+XSdc_q   dc_q    pd        iref_low vss sg13_lv_nmos w=0.15u l=0.13u
+XMdc_q   idet_q  dc_q      vss  vss  sg13_lv_nmos w=18u  l=8u ng=9
+XMds_q   idet_q  ibias     vdd  vdd  sg13_lv_pmos w=8u   l=2u ng=8
 
 * ------------------------------------------------------------------------------
 * detector loads
@@ -143,13 +171,13 @@ XCflt    cmp_in  vss     cap_cmim w=26u l=26u
 * NMOS copies here gain about 1 % per 16 mV of drain voltage, so every NMOS
 * copy in the signal and reference paths is cascoded to the Vds of its diode.
 XMiref   iref    iref    iref_low vss sg13_lv_nmos w=44u l=1u ng=22   $ 22 units, sunk in every state
-XDiref   iref_low iref_low vss vss  sg13_lv_nmos w=22u   l=4u ng=22
+XDiref   iref_low iref_low vss vss  sg13_lv_nmos w=44u   l=8u ng=22   $ 2u/8u units, L for matching
 XMr7cas  rfold_sw iref   r7_mid vss sg13_lv_nmos w=14u   l=1u ng=7
-XMr7     r7_mid  iref_low vss  vss  sg13_lv_nmos w=7u   l=4u ng=7   $ 7 of 22, then 2 to 4 gives 7/11
+XMr7     r7_mid  iref_low vss  vss  sg13_lv_nmos w=14u  l=8u ng=7   $ 7 of 22, then 2 to 4 gives 7/11
 XSr      rfold   pdb     rfold_m  vss sg13_lv_nmos w=0.3u l=0.13u   $ stacked: iref stays on in power-down
 XSr2     rfold_m pdb     rfold_sw vss sg13_lv_nmos w=0.3u l=0.13u
-XDr      rfold   rfold   vdd  vdd  sg13_lv_pmos w=8u   l=4u ng=2
-XMrout   stack_mid rfold vdd  vdd  sg13_lv_pmos w=16u   l=4u ng=4
+XDr      rfold   rfold   vdd  vdd  sg13_lv_pmos w=16u  l=8u ng=4    $ DC only, so L is set for matching
+XMrout   stack_mid rfold vdd  vdd  sg13_lv_pmos w=32u  l=8u ng=8
 XMrup    rfold   pdb     vdd  vdd  sg13_lv_pmos w=1u   l=0.5u
 
 * ladder from vss: taps 0.845 0.855 0.945 0.955 1.000 1.045 1.055 of vref
@@ -167,17 +195,19 @@ XCmid    stack_mid vss     cap_cmim w=8.2u l=8.2u
 * ------------------------------------------------------------------------------
 * comparators
 * ------------------------------------------------------------------------------
-* Window budget at each edge of the 5 % window: ripple on cmp_in 0.4 % peak
-* (0.7 % pp at typ, mostly f0 and 2 f0 from the rectifiers), copy and
+* Window budget at each edge of the 5 % window: ripple on cmp_in 0.5 % peak
+* (1.0 % pp at typ, mostly f0 and 2 f0 from the rectifiers), copy and
 * comparator offset 1.5 % (3 sigma), hysteresis 0.5 %, AGC offset 1 %,
-* which leaves about 1.6 %.
-Xnear    vdd vss pd ibias cmp_in tap_845  tap_855  near  near_b  amp_detector_comparator
+* which leaves about 1.5 %.
+* amp_near only ends GROW, so it reads vdet with its one 2 MHz pole: behind the
+* comparator filter it rose about 1.5 us late while the amplitude grew fourfold.
+Xnear    vdd vss pd ibias vdet   tap_845  tap_855  near  near_b  amp_detector_comparator
 Xlow     vdd vss pd ibias cmp_in tap_945  tap_955  low   low_b   amp_detector_comparator
 Xhigh    vdd vss pd ibias cmp_in tap_1045 tap_1055 high  high_b  amp_detector_comparator
 
 * iref floor: outputs stay low below about 0.27 uA of iref
 XMflp    floor   ibias   vdd  vdd  sg13_lv_pmos w=1u   l=2u   $ 50 nA
-XMfln    floor   iref_low vss vss  sg13_lv_nmos w=4u   l=4u ng=4   $ 4/22 of iref
+XMfln    floor   iref_low vss vss  sg13_lv_nmos w=8u   l=8u ng=4   $ 4/22 of iref
 XMfloff  floor   pd      vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 XMokp    ok      floor   vdd  vdd  sg13_lv_pmos w=0.3u l=0.5u
 XMokn    ok      floor   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
@@ -253,4 +283,6 @@ XCW45 fsw_q     vss cparasitic c=5f
 XCW46 rfold_m   vss cparasitic c=5f
 XCW47 flt_1     vss cparasitic c=5f
 XCW48 cmp_in    vss cparasitic c=5f
+XCW49 sn_i      vss cparasitic c=5f
+XCW50 sn_q      vss cparasitic c=5f
 .ends amp_detector
