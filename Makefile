@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all venv sizing layout layout-png typ bench crossings check test signoff clean rules FORCE
+.PHONY: all venv sizing layout layout-png typ bench crossings pair_ac_guess check test signoff clean rules FORCE
 
 all: venv rtl sizing layout
 
@@ -51,6 +51,10 @@ bench: venv rtl
 # ---- LU.b and wide-metal spacing of the drawn core ---------------------------------
 rules: build/gds/osc_core.gds
 	$(PYTHON_EXE) layout/rule_check.py build/gds/osc_core.gds osc_core
+
+# ---- starting guess of the pair_ac bench, after a change to the core or its bias ----
+pair_ac_guess: venv rtl layout
+	python3 benches/pair_ac_guess.py
 
 # ---- crossing corners and supply ramps, outside CI ---------------------------------
 crossings: venv rtl layout

@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 # ------------------------------------------------------------------------------
 # One line a device: name, kind, then D G S B W L for a MOS, A B W L for an rppd
 # and TOP BOTTOM W L for a cmim. Sizes in um; the finger split is set by the rows.
-MCBTA_PORTS = "vdd vss pdb pd itail bp casp casn w p n nc ga gp"
+MCBTA_PORTS = "vdd vss pdb pd itail bp casp casn nk w p n nc ga gp"
 MCBTA = """
 MTD   pmos itail itail vdd  vdd  2   2
 MT    pmos tail  itail vdd  vdd  6   2
@@ -33,17 +33,19 @@ MCB1  nmos sc    gb    vss  vss  3   1
 MCB2  nmos gp    casn  sc   vss  3   0.5
 MPD1  pmos tp    gp    vdd  vdd  4   1
 MPD2  pmos gp    casp  tp   vdd  4   0.5
-MWS1  pmos ws    bp    vdd  vdd  4   2
-MWS2  pmos w     casp  ws   vdd  4   0.5
-MWD1  nmos swd   w     vss  vss  4   1
+MWS1  pmos ws    bp    vdd  vdd  6   2
+MWS2  pmos w     casp  ws   vdd  6   0.5
+MWD1  nmos swd   gw    vss  vss  4   1
 MWD2  nmos w     casn  swd  vss  4   0.5
+RW    rppd w     gw              0.5 170
+MWK   nmos gw    nk    vss  vss  4   2
 MPS1  pmos ps    bp    vdd  vdd  4   2
 MPS2  pmos p     casp  ps   vdd  4   0.5
-MPK1  nmos spk   w     vss  vss  4   1
+MPK1  nmos spk   gw    vss  vss  4   1
 MPK2  nmos p     casn  spk  vss  4   0.5
 MNS1  pmos ns    bp    vdd  vdd  4   2
 MNS2  pmos nc    casp  ns   vdd  4   0.5
-MNK1  nmos snk   w     vss  vss  4   1
+MNK1  nmos snk   gw    vss  vss  4   1
 MNK2  nmos nc    casn  snk  vss  4   0.5
 MOA   nmos ga    pd    vss  vss  0.5 0.13
 MOB   nmos gb    pd    vss  vss  0.5 0.13
@@ -59,9 +61,11 @@ MZN1  nmos sz    ga    vss  vss  3   1
 MZN2  nmos z     casn  sz   vss  3   0.5
 """
 MCBTA_ZH = """
-MZP1  pmos tz    gp    vdd  vdd  2   1
+MZP1  pmos tz1   gp    vdd  vdd  4   1
+MZP3  pmos tz    gp    tz1  vdd  4   1
 MZP2  pmos z     casp  tz   vdd  2   0.5
-MZN1  nmos sz    ga    vss  vss  1.5 1
+MZN1  nmos sz1   ga    vss  vss  3   1
+MZN3  nmos sz    ga    sz1  vss  3   1
 MZN2  nmos z     casn  sz   vss  1.5 0.5
 """
 
@@ -77,8 +81,12 @@ MBM   pmos nb    ibias vdd  vdd  1   2
 MBMD  nmos nb    nb    vss  vss  2   2
 MBP   nmos casp  nb    vss  vss  2   2
 MBPD  pmos casp  casp  vdd  vdd  0.5 4
+MBK1  pmos kb    ibias vdd  vdd  2   2
+MBK2  pmos nk    casp  kb   vdd  2   0.5
+MBKD  nmos nk    nk    vss  vss  4   2
 MBOC  nmos casn  pd    vss  vss  0.5 0.13
 MBON  nmos nb    pd    vss  vss  0.5 0.13
+MBOK  nmos nk    pd    vss  vss  0.5 0.13
 MCD   pmos icm   icm   vdd  vdd  2   2
 MCO   pmos icm   pdb   vdd  vdd  0.5 0.13
 MC1   pmos cs1   icm   vdd  vdd  12  2
@@ -102,12 +110,12 @@ MEQ2  nmos p2    eq    n2   vss  0.5 0.13
 
 # instance, cell, nets on its ports
 INSTANCES = [
-    ("x1",  MCBTA,    MCBTA_PORTS, "vdd vss pdb pd itail1 ibias casp casn w1 p1 n1 n1 ga1 gp1"),
+    ("x1",  MCBTA,    MCBTA_PORTS, "vdd vss pdb pd itail1 ibias casp casn nk w1 p1 n1 n1 ga1 gp1"),
     ("x1f", MCBTA_Z,  COPY_PORTS,  "vdd vss fb1    ga1 gp1 casp casn"),
     ("x1w", MCBTA_Z,  COPY_PORTS,  "vdd vss w2     ga1 gp1 casp casn"),
     ("x1q", MCBTA_Z,  COPY_PORTS,  "vdd vss iout_q ga1 gp1 casp casn"),
     ("x1d", MCBTA_ZH, COPY_PORTS,  "vdd vss idet_q ga1 gp1 casp casn"),
-    ("x2",  MCBTA,    MCBTA_PORTS, "vdd vss pdb pd itail2 ibias casp casn w2 p2 n2 vdd ga2 gp2"),
+    ("x2",  MCBTA,    MCBTA_PORTS, "vdd vss pdb pd itail2 ibias casp casn nk w2 p2 n2 vdd ga2 gp2"),
     ("x2f", MCBTA_Z,  COPY_PORTS,  "vdd vss fb2    ga2 gp2 casp casn"),
     ("x2i", MCBTA_Z,  COPY_PORTS,  "vdd vss iout_i ga2 gp2 casp casn"),
     ("x2d", MCBTA_ZH, COPY_PORTS,  "vdd vss idet_i ga2 gp2 casp casn"),
@@ -158,14 +166,15 @@ def seg(order, well=None, at=None, **names):
 
 def conveyor(k, order):
     x = "x%d" % k
-    copies = [c for c in set(order.split()) if c not in "ABCD" and c != "d"]
+    copies = [c for c in set(order.split()) if c not in "ABCDE" and c != "d"]
     letters = {"A": x + ".mda1", "B": x + ".mdb1", "C": x + ".mcb1", "D": x + "d.mzn1",
-               "OA": x + ".moa", "OB": x + ".mob"}
+               "E": x + "d.mzn3", "OA": x + ".moa", "OB": x + ".mob"}
     cascodes = {"A": x + ".mda2", "B": x + ".mdb2", "C": x + ".mcb2", "D": x + "d.mzn2"}
     for c in copies:
         letters[c] = x + c.lower() + ".mzn1"
         cascodes[c] = x + c.lower() + ".mzn2"
-    return order, letters, cascodes
+    # the detector's series pair has one cascode, so dummies take the lower device's place
+    return order, letters, order.replace("E", "d"), cascodes
 
 
 # Each MCBTA has its own column of the floorplan, its conveyor on the left and its
@@ -176,19 +185,24 @@ GROUP = 21.0
 
 # The copy or mirror whose drain net moves the quadrature most sits innermost: the
 # w2 copy in MCBTA1, the gp2 and gb2 legs in MCBTA2.
-ORDER1, GA1, GA1C = conveyor(1, "d A B C F Q W D W Q F C B A d")
-ORDER2, GA2, GA2C = conveyor(2, "d F I A B C D C B A I F d")
+ORDER1, GA1, CASCODE1, GA1C = conveyor(1, "d A B C F Q W D E E D W Q F C B A d")
+ORDER2, GA2, CASCODE2, GA2C = conveyor(2, "d F I A B C D E E D C B A I F d")
 
 ROWS = [
-    # C1 and C2 side by side beside the resistors, CR above C1 (corners in um)
+    # C1 and C2 side by side beside the resistors, CR above C1, the shift resistors
+    # on either side of CR (corners in um)
     ("passives", "passive", [
         seg("d d RR1 RR2 RR3 R1 RR4 RR5 RR6 d d"),
         seg("d RZ d"),
-        seg("C1 C2 CR", at=[(29.0, 0.0), (76.0, 0.0), (44.0, 52.0)])]),
+        seg("C1 C2 CR", at=[(29.0, 0.0), (76.0, 0.0), (44.0, 52.0)]),
+        seg("A B", at=[(30.0, 100.0), (72.0, 100.0)], A="x1.rw", B="x2.rw")]),
     ("nmos_bias", "nmos", [
-        seg("d N C O E Q d", N="min", C="mboc", O="mbon", E="meq1", Q="meq2"),
-        seg("d K d", K="mbnd"),
-        seg("d P D D P d", P="mbp", D="mbmd")]),
+        seg("d N C O K E d", N="min", C="mboc", O="mbon", K="mbok", E="meq1"),
+        seg("d P D D P d", P="mbp", D="mbmd"),
+        # each shift sink on the side of its own MCBTA, to keep gw short
+        seg("d A A K K B B d", A="x1.mwk", B="x2.mwk", K="mbkd"),
+        seg("d Q d", Q="meq2"),
+        seg("d K d", K="mbnd")]),
     ("nmos_bottom", "nmos", [
         seg("d W P N N P W O d", at=X1, W="x1.mwd1", P="x1.mpk1", N="x1.mnk1", O="x1.mow"),
         seg(ORDER1 + " OA OB d", at=X1 + GROUP, **GA1),
@@ -196,9 +210,9 @@ ROWS = [
         seg(ORDER2 + " OA OB d", at=X2 + GROUP, **GA2)]),
     ("nmos_cascode", "nmos", [
         seg("d W P N N P W d", at=X1, W="x1.mwd2", P="x1.mpk2", N="x1.mnk2"),
-        seg(ORDER1, at=X1 + GROUP, **GA1C),
+        seg(CASCODE1, at=X1 + GROUP, **GA1C),
         seg("d N P W W P N d", at=X2, W="x2.mwd2", P="x2.mpk2", N="x2.mnk2"),
-        seg(ORDER2, at=X2 + GROUP, **GA2C)]),
+        seg(CASCODE2, at=X2 + GROUP, **GA2C)]),
     ("pmos_tail", "pmos", [
         seg("d T T T D D T T T O d", well="vdd", at=X1, T="x1.mt", D="x1.mtd", O="x1.mto"),
         seg("d A B B A d", well="x1_tail", A="x1.ma", B="x1.mb"),
@@ -211,16 +225,16 @@ ROWS = [
         seg("d N P W W P N d", well="vdd", at=X2, W="x2.mws2", P="x2.mps2", N="x2.mns2"),
         seg("d F I S D S I F d", well="vdd", at=X2 + GROUP, S="x2.mpd2", F="x2f.mzp2",
             I="x2i.mzp2", D="x2d.mzp2"),
-        seg("d K K L K K d", well="vdd", K="mc1c", L="mc2c")]),
+        seg("d K K L K K G d", well="vdd", K="mc1c", L="mc2c", G="mbk2")]),
     ("pmos_gp", "pmos", [
-        seg("d S F Q W D W Q F S O d", well="vdd", at=X1 + GROUP, S="x1.mpd1", F="x1f.mzp1",
-            W="x1w.mzp1", Q="x1q.mzp1", D="x1d.mzp1", O="x1.mop"),
-        seg("d F I S D S I F O d", well="vdd", at=X2 + GROUP, S="x2.mpd1", F="x2f.mzp1",
-            I="x2i.mzp1", D="x2d.mzp1", O="x2.mop")]),
+        seg("d S F Q W D E E D W Q F S O d", well="vdd", at=X1 + GROUP, S="x1.mpd1", F="x1f.mzp1",
+            W="x1w.mzp1", Q="x1q.mzp1", D="x1d.mzp1", E="x1d.mzp3", O="x1.mop"),
+        seg("d F I S D E E D S I F O d", well="vdd", at=X2 + GROUP, S="x2.mpd1", F="x2f.mzp1",
+            I="x2i.mzp1", D="x2d.mzp1", E="x2d.mzp3", O="x2.mop")]),
     ("pmos_bp", "pmos", [
-        seg("d W P N w p n N P W n p w R B M R w p n W P N n p w N P W d", well="vdd",
+        seg("d W P N w p n W w N P W n p w K R B M R K w p n W P N w W n p w N P W d", well="vdd",
             W="x1.mws1", P="x1.mps1", N="x1.mns1", w="x2.mws1", p="x2.mps1", n="x2.mns1",
-            R="mbd", B="mbn", M="mbm")]),
+            R="mbd", B="mbn", M="mbm", K="mbk1")]),
     ("pmos_icm", "pmos", [
         seg("d A A A A A D B A A B D A A A A A d", well="vdd", A="mc1", B="mc2", D="mcd"),
         seg("d I B C d", well="vdd", I="mip", B="mbo", C="mco"),
@@ -468,6 +482,33 @@ def capacitor_row(cell, segment):
     return terminals
 
 
+# The shift resistors are folded into four legs and turned over, so that both pins
+# face the channel above the row. The PCell's l is the length of one leg, and the
+# extracted netlist keeps it with b, so the legs are shortened by the body length
+# that the kit's rppd model adds for each bend (2 weff / 1.85 + ps at ps = 0.18 um).
+FOLDS = 3
+BEND  = 0.727
+folded = []
+
+
+def folded_resistors(cell, segment):
+    terminals = []
+    for token, (x, y) in zip(segment["order"], segment["at"]):
+        device = DEVICES[segment["names"][token]]
+        assert device.kind == "rppd" and device.w == 0.5
+        resistor = pcell("rppd", w="0.5u", l=um(snap((device.l - FOLDS * BEND) / (FOLDS + 1))), b=FOLDS)
+        place(cell, resistor, x, y, pya.DTrans.M0)
+        pins = sorted(s.dbox.center() for s in resistor.each_shape(L["metal1"]))
+        for net, pin in zip(device.nets, pins):
+            px, py = snap(x + pin.x), snap(y - pin.y)
+            square(cell, "via1", px, py, VIA)
+            box(cell, "metal2", px - 0.1, py - 0.145, px + 0.1, py + 0.145)
+            terminals.append(Terminal(net, px, py, True))
+        body = resistor.dbbox()
+        folded.append((x + body.left, y - body.top, x + body.right, y - body.bottom))
+    return terminals
+
+
 def capacitor_pins(cell, x, y, top_net, bottom_net):
     terminals = []
 
@@ -510,13 +551,18 @@ def build(path):
         if kind in ("nmos", "pmos"):
             terminals = mos_row(row, kind, segments)
         else:
-            resistors = [s for s in segments if s["at"] is None]
-            capacitors = [s for s in segments if s["at"] is not None]
-            terminals = resistor_row(row, resistors) + capacitor_row(row, capacitors[0])
+            bank = resistor_row(row, [s for s in segments if s["at"] is None])
+            terminals = list(bank)
+            for segment in segments:
+                if segment["at"] is not None and segment["names"]:
+                    terminals += folded_resistors(row, segment)
+                elif segment["at"] is not None:
+                    terminals += capacitor_row(row, segment)
         placed.append((row, terminals))
 
     # channels: one below every row, one above the resistors for their far ends
     channels = []
+    offsets = []
     y = 0.0
     for row, terminals in placed:
         down = [t for t in terminals if not t.up]
@@ -528,6 +574,7 @@ def build(path):
         bbox = row.dbbox()
         oy = snap(y - bbox.bottom)
         place(top, row, 0, oy)
+        offsets.append(oy)
         for t in terminals:
             t.y += oy
         y = oy + bbox.top + 0.8
@@ -554,10 +601,12 @@ def build(path):
              for tracks, terminals in channels for t in terminals if t.layer == "metal4"]
 
     # no link runs over the resistors, where it would couple to every unit
-    bank = [t for t in placed[0][1] if t.layer == "metal2"]
     x1, x2 = min(t.x for t in bank) - 1.0, max(t.x for t in bank) + 1.0
     y1, y2 = min(t.y for t in bank), max(t.y for t in bank)
     taken += [(x1 + 0.3 * i, y1, y2) for i in range(int((x2 - x1) / 0.3) + 1)]
+    for x1, y1, x2, y2 in folded:
+        y1, y2 = y1 + offsets[0], y2 + offsets[0]
+        taken += [(x1 - 0.3 + 0.3 * i, y1, y2) for i in range(int((x2 - x1 + 0.6) / 0.3) + 1)]
     link_x = {}
     left = min(row.dbbox().left for row, _ in placed)
     for i, net in enumerate(("vss", "vdd")):
