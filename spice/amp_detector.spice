@@ -123,7 +123,7 @@ XMsnm_i  dc_i    sn_i      vss  vss  sg13_lv_nmos w=0.5u l=4u
 XMsp_i   dc_i    fold_i    vdd  vdd  sg13_lv_pmos w=0.5u l=4u        $ positive half
 XCdc_i   dc_i    vss       cap_cmim w=32u l=32u                      $ 1.5 pF
 XSdc_i   dc_i    pd        iref_low vss sg13_lv_nmos w=0.15u l=0.13u
-XMdc_i   idet_i  dc_i      vss  vss  sg13_lv_nmos w=18u  l=8u ng=9   $ 9/22 of iref
+XMdc_i   idet_i  dc_i      vss  vss  sg13_lv_nmos w=9u   l=4u ng=9   $ 9/22 of iref
 XMds_i   idet_i  ibias     vdd  vdd  sg13_lv_pmos w=8u   l=2u ng=8   $ 0.4 uA standing source
 
 XMsn_q   sn_q    neg_q     vdd  vdd  sg13_lv_pmos w=0.5u l=4u
@@ -132,7 +132,7 @@ XMsnm_q  dc_q    sn_q      vss  vss  sg13_lv_nmos w=0.5u l=4u
 XMsp_q   dc_q    fold_q    vdd  vdd  sg13_lv_pmos w=0.5u l=4u
 XCdc_q   dc_q    vss       cap_cmim w=32u l=32u
 XSdc_q   dc_q    pd        iref_low vss sg13_lv_nmos w=0.15u l=0.13u
-XMdc_q   idet_q  dc_q      vss  vss  sg13_lv_nmos w=18u  l=8u ng=9
+XMdc_q   idet_q  dc_q      vss  vss  sg13_lv_nmos w=9u   l=4u ng=9
 XMds_q   idet_q  ibias     vdd  vdd  sg13_lv_pmos w=8u   l=2u ng=8
 
 * ------------------------------------------------------------------------------
@@ -171,9 +171,9 @@ XCflt    cmp_in  vss     cap_cmim w=26u l=26u
 * NMOS copies here gain about 1 % per 16 mV of drain voltage, so every NMOS
 * copy in the signal and reference paths is cascoded to the Vds of its diode.
 XMiref   iref    iref    iref_low vss sg13_lv_nmos w=44u l=1u ng=22   $ 22 units, sunk in every state
-XDiref   iref_low iref_low vss vss  sg13_lv_nmos w=44u   l=8u ng=22   $ 2u/8u units, L for matching
+XDiref   iref_low iref_low vss vss  sg13_lv_nmos w=22u   l=4u ng=22   $ at L = 8 um a slow sample stalled at release
 XMr7cas  rfold_sw iref   r7_mid vss sg13_lv_nmos w=14u   l=1u ng=7
-XMr7     r7_mid  iref_low vss  vss  sg13_lv_nmos w=14u  l=8u ng=7   $ 7 of 22, then 2 to 4 gives 7/11
+XMr7     r7_mid  iref_low vss  vss  sg13_lv_nmos w=7u   l=4u ng=7   $ 7 of 22, then 2 to 4 gives 7/11
 XSr      rfold   pdb     rfold_m  vss sg13_lv_nmos w=0.3u l=0.13u   $ stacked: iref stays on in power-down
 XSr2     rfold_m pdb     rfold_sw vss sg13_lv_nmos w=0.3u l=0.13u
 XDr      rfold   rfold   vdd  vdd  sg13_lv_pmos w=16u  l=8u ng=4    $ DC only, so L is set for matching
@@ -207,7 +207,7 @@ Xhigh    vdd vss pd ibias cmp_in tap_1045 tap_1055 high  high_b  amp_detector_co
 
 * iref floor: outputs stay low below about 0.27 uA of iref
 XMflp    floor   ibias   vdd  vdd  sg13_lv_pmos w=1u   l=2u   $ 50 nA
-XMfln    floor   iref_low vss vss  sg13_lv_nmos w=8u   l=8u ng=4   $ 4/22 of iref
+XMfln    floor   iref_low vss vss  sg13_lv_nmos w=4u   l=4u ng=4   $ 4/22 of iref
 XMfloff  floor   pd      vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 XMokp    ok      floor   vdd  vdd  sg13_lv_pmos w=0.3u l=0.5u
 XMokn    ok      floor   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
