@@ -50,14 +50,17 @@ save v(pd) v(dvdd) v(ready) v(time_us) i(vouti) i(voutq)
 * ---- run to 8 us after READY ---------------------------------------------------
 * The run stops 8.3 us after READY rises, so a late sample still gets its window
 * and fails on its figures. 112 us leaves that window to a READY just before the
-* timeout, 100 us after the release; a sample without READY by then prints nothing.
+* timeout, 100 us after the release; a sample without READY by then is not resumed,
+* which would start the run again, and prints nothing.
 stop when v(ready) > 0.5
 tran 5n 112u 0 10n
 let ready_seen = v(time_us)[length(v(time_us)) - 1]
 let window_end = ready_seen + 8.3
 delete all
 stop when v(time_us) > $&window_end
-resume
+if ready_seen < 111.9
+  resume
+end
 
 * ---- wake-up time, peak before READY, amplitude after READY --------------------
 let half = v(dvdd)[0] / 2
