@@ -95,7 +95,7 @@ in signoff/pending.
    * - 12
      - serious
      - MCBTA2's n copy would put signal into n2. Its n copy goes to vdd.
-     - pair_ac per-stage lag; the circuit fault of the project
+     - pair_ac per-stage lag; rows quad, quad_mm
    * - 13
      - serious
      - The DC window of n1 at slow. The sinks on n1 and p2 are long-L and not
@@ -157,3 +157,59 @@ Each was run on the shortest bench that shows it.
        toggles both shifter types with the supplies at 1.08/1.32 V and
        1.32/1.08 V in every process corner and at -40 and 85 C.
      - project row shifter_delay
+
+3 Findings of the review for the drawn core and the model
+=========================================================
+
+A third reading of the plan for the drawn core and the model gave five more
+findings. The table gives each with what was done and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30
+
+   * - No.
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - 16
+     - blocker
+     - Once osc_core is simulated as its extracted layout, a circuit fault in
+       its schematic is no longer simulated, so it cannot be caught. The
+       circuit fault moved to cgm_bias, which stays schematic: its start-up
+       capacitor tied to vss instead of vdd, so a supply ramp with pd low no
+       longer lifts the start node.
+     - the faults check of signoff run (row bias_start)
+   * - 17
+     - serious
+     - THD at fast cannot be mended by a re-bias. The conveyor input is now
+       level-shifted: the gate of the conveyor diode and its p and n copies
+       sits 1 uA times 88 kOhm below w, so the cascodes of the copies that
+       feed w leave triode at fast, while casn and the slow bottom devices
+       keep their levels. The note on THD at fast from the conveyor inputs
+       gives the three attempts.
+     - row thd at every corner on the extracted core
+   * - 18
+     - serious
+     - A model frequency compared with a core without the AGC compares the
+       parameters with themselves. The model is later work and its rows stand
+       on the pending list.
+     - rows model_freq, agc_pm (pending)
+   * - 19
+     - serious
+     - CI's CPU time grows past its budget with the stage 2 benches. The
+       transient tolerances were set by a comparison on the osc bench, the
+       pair_ac bench solves its operating points from a full starting guess,
+       and the circuit fault was aimed at a bench of seconds. The README gives
+       the CPU time of the CI run.
+     - the CI run recorded in the README
+   * - 20
+     - serious
+     - ready_mm ran at typ only and ended at 60 us, and two samples took
+       49.6 us. Both late samples carried the largest DC on one detector
+       copy, which the full-wave rectifier reads as amplitude. Each detector
+       input now has a DC servo, amp_near reads vdet instead of the twice
+       filtered comparator input, and the bench runs each sample to 8 us past
+       READY. The notes on late READY and on the output amplitude after READY
+       under mismatch give the runs.
+     - project rows ready_mm and ready_mm_amp at typ and slow

@@ -5,7 +5,7 @@
 
 module wake_sequencer #(
     parameter int BIAS_CYCLES    = 4,
-    parameter int GOOD_CYCLES    = 4,
+    parameter int GOOD_CYCLES    = 12,
     parameter int SETTLE_CYCLES  = 8,
     parameter int LOST_CYCLES    = 8,
     parameter int TIMEOUT_CYCLES = 200
@@ -32,7 +32,8 @@ module wake_sequencer #(
         SETTLE = 3'd5
     } state_t;
 
-    localparam int DWELL_BITS = $clog2((LOST_CYCLES > SETTLE_CYCLES ? LOST_CYCLES : SETTLE_CYCLES) + 1);
+    localparam int DWELL_MAX  = GOOD_CYCLES > SETTLE_CYCLES ? GOOD_CYCLES : SETTLE_CYCLES;
+    localparam int DWELL_BITS = $clog2((LOST_CYCLES > DWELL_MAX ? LOST_CYCLES : DWELL_MAX) + 1);
     localparam int WAKE_BITS  = $clog2(TIMEOUT_CYCLES + 1);
 
     // ---- reset synchroniser --------------------------------------------------
@@ -97,6 +98,9 @@ module wake_sequencer #(
 
             GROW: if (near_sync) state_next = TRIM;
 
+            // The envelope passes through the amp_good window for about five
+            // cycles on its way down from the GROW overshoot at slow, so TRIM
+            // needs amp_good held longer than that before the speed changes.
             TRIM: begin
                 if (good_sync) dwell_next = dwell + 1'b1;
                 if (good_sync && dwell == DWELL_BITS'(GOOD_CYCLES - 1)) begin

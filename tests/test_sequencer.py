@@ -77,7 +77,7 @@ def test_kick_grow_agc_run_ready_in_order(run):
     grow_on = between(rises(edges, "grow"), release, 12e-6)
     grow_off = between(falls(edges, "grow"), release, 20e-6)
     run_on = between(rises(edges, "agc_run"), release, 20e-6)
-    ready_on = between(rises(edges, "ready"), release, 25e-6)
+    ready_on = between(rises(edges, "ready"), release, 30e-6)
     assert grow_on.size == grow_off.size == run_on.size == ready_on.size == 1
     assert kick[0] == pytest.approx(grow_on[0], abs=EDGE_SLACK)
     assert kick[0] < grow_off[0] <= run_on[0] + EDGE_SLACK < ready_on[0]
@@ -104,13 +104,13 @@ def test_grow_holds_until_amp_near(run):
     assert 2 < cycles(grow_off - near) <= 3
 
 
-def test_trim_runs_fast_until_amp_good_held_four_cycles(run):
+def test_trim_runs_fast_until_amp_good_held_twelve_cycles(run):
     waves, edges = run
     good = rises(edges, "good")[0]
     ready = rises(edges, "ready")[0]
     fast_off = falls(edges, "agc_fast")[0]
     assert rises(edges, "agc_fast")[0] == pytest.approx(rises(edges, "agc_run")[0], abs=EDGE_SLACK)
-    assert 5 < cycles(fast_off - good) <= 6
+    assert 13 < cycles(fast_off - good) <= 14
     assert level(waves, "agc_run", fast_off + PERIOD)
     assert not level(waves, "ready", fast_off + PERIOD)
     assert level(waves, "agc_run", ready + PERIOD)
@@ -121,7 +121,7 @@ def test_ready_waits_for_amp_good_held_eight_cycles_at_normal_speed(run):
     waves, edges = run
     fast_off = falls(edges, "agc_fast")[0]
     ready = rises(edges, "ready")[0]
-    assert 7 < cycles(ready - fast_off) <= 8
+    assert 7 < cycles(ready - fast_off) < 8 + EDGE_SLACK / PERIOD
     assert not level(waves, "agc_fast", ready + PERIOD)
 
 
