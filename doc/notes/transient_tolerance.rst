@@ -32,9 +32,21 @@ edge, where the two kit buffers in the clock path switch. With the clock held th
 same cut took 3,097 timepoints and 7,112 iterations, but the macro then never left
 power-down, so that figure only bounds what the clock costs. A 20 ns step limit
 cut the run time by 9 %,
-and trap integration by 6 %; neither is used. Feeding the bench clock through 2
+and trap integration by 6 %. Feeding the bench clock through 2
 kOhm and 20 fF instead of a kit buffer saved nothing.
 
 Once the core was drawn, the same cut on its extracted netlist (284 MOS fingers
 and dummies and 867 capacitors, against 117 devices in the schematic) took 99 s
 instead of 56 s.
+
+Trapezoidal integration
+-----------------------
+
+With the level-shifted conveyor input, the detector's DC servo and the redrawn
+core, the osc bench at fast stopped at 101.355 us, 354 ns after the release that
+follows the 1 us pd pulse, on a timestep too small with no node named (gear,
+reltol 1e-3, xtrtol 7, extracted core). With trap integration and the same
+tolerances the same deck ran through, and every bench now uses it. At typ the two
+methods gave the same figures within 0.4 % of amplitude (trap 0.977 and 1.014 uA,
+gear 0.973 and 1.010 uA), 0.001 MHz and 0.003 degrees (osc bench, ``signoff sim``,
+extracted core).
