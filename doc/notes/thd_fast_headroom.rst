@@ -164,3 +164,14 @@ point at slow.
 
 Every figure of attempt 3 comes from the schematic. The whole sign-off run, the
 other corners of ready_mm and the drawn core were not run with this change.
+
+On the drawn core
+-----------------
+
+With the core simulated as its extracted layout, the detector's DC servo and the
+two-in-series detector copies, the osc bench (``signoff sim`` of commit ef945e2,
+trap integration) reads THD of iout_i and iout_q of 0.79 and 1.34 % at typ, 1.46
+and 2.80 % at slow and 0.77 and 1.14 % at fast. The extracted wiring adds about
+0.6 points at typ and 1.2 points at slow on iout_q against the schematic. The
+slow figure is the HD3 of the all-pass stage described above, which none of the
+three attempts reached, so the row stays on the pending list with this figure.
