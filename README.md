@@ -64,7 +64,7 @@ model, which does not exist yet. The corners are typ (tt, 1.2 V, 27 C), slow (ss
 | amp_typ, amp (uA, I and Q) | 0.9 to 1.1 (typ), 0.8 to 1.2 | 0.977, 1.014 | 1.015, 0.944 | 0.968, 0.933 | met |
 | freq (MHz) | 0.6 to 1.4 | 0.945 | 0.786 | 1.117 | met |
 | quad (deg) | -3 to 3 | -1.67 | -1.17 | -2.69 | met |
-| quad_mm (deg, 3 sigma of 30 samples, pair_ac) | -3 to 3 | -0.40 | | | met |
+| quad_mm (deg, mean less and plus 3 sigma of 30 samples, pair_ac) | -3 to 3 | -1.72, -0.90 | | | met (judged at typ) |
 | core_quad (deg, core_ac, drawn core alone) | -3 to 3 | -1.32 | -0.09 | -2.53 | met |
 | thd (%, I and Q) | at most 2 | 0.79, 1.34 | 1.46, 2.80 | 0.77, 1.14 | missed at slow |
 | wake (us, three releases) | at most 50 | 27.1 to 27.5 | 36.0 to 38.1 | 23.6 to 24.0 | met |
