@@ -89,3 +89,8 @@ four thermal voltages that weak-inversion saturation needs, and the tail of each
 pair keeps 0.36 V. At fast the inputs of MCBTA2 sit 21 mV apart at DC (p2 below
 n2) and those of MCBTA1 12 mV apart, which the integrator and the all-pass loop
 absorb.
+
+The table predates the level-shifted conveyor input. With it the conveyor inputs
+sit higher: w1 at 0.404, 0.351 and 0.304 V and w2 at 0.403, 0.350 and 0.304 V at
+slow, typ and fast (pair_ac operating points on the schematic, from the runs of the
+note on THD at fast), while the bottom devices keep the levels above.

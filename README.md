@@ -90,8 +90,13 @@ and passes DRC, LVS and the project's own LU.b and wide-metal spacing check.
 Run times, CPU (user) on this machine: osc about 8.7 minutes a corner (26.0 for
 the three, trap integration, extracted core); ready_mm about 2.2 minutes a sample
 (22.4 for the ten); pair_ac about 5.8 s a sample (8.7 minutes for 90); the drawn
-core's own sign-off 31 s. The whole CI run is recorded in the closing section of
-this README once it has run.
+core's own sign-off 31 s. CI (`.ci/run` on a clean clone of commit 7edd461 with an
+empty HOME) exited 0 in 615 s of wall time and 57.3 CPU-minutes of user time on 8
+cores, with `make crossings` running beside it on two cores; it gave the same
+figures as the table above, ended SIGNOFF PASS on the drawn core and SIGNOFF OPEN
+on the whole circuit, every failed item being on signoff/pending. signoff's table
+calls these figures "on the schematic", since every block but osc_core is its
+schematic; osc_core is simulated from the Magic extraction of its layout.
 
 ## 4 Use
 
