@@ -96,7 +96,12 @@ cores, with `make crossings` running beside it on two cores; it gave the same
 figures as the table above, ended SIGNOFF PASS on the drawn core and SIGNOFF OPEN
 on the whole circuit, every failed item being on signoff/pending. signoff's table
 calls these figures "on the schematic", since every block but osc_core is its
-schematic; osc_core is simulated from the Magic extraction of its layout.
+schematic; osc_core is simulated from the Magic extraction of its layout. A second
+CI run, on a clean clone of commit 22e4dd5 (documents, the pending list and a
+may_fail entry of a bench without a row changed since 7edd461), exited 0 in 617 s
+of wall time and 61.2 CPU-minutes of user time, alone on the machine, with the
+same verdicts. That is above the 55 CPU-minutes planned for this stage, and the
+pending list says so.
 
 ## 4 Use
 
