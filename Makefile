@@ -11,9 +11,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all venv sizing layout layout-png typ bench crossings pair_ac_guess check test signoff clean rules FORCE
+.PHONY: all venv model sizing layout layout-png typ bench crossings pair_ac_guess check test signoff clean rules FORCE
 
-all: venv rtl sizing layout
+all: venv rtl model sizing layout
 
 include rtl/rtl.mk
 
@@ -24,6 +24,15 @@ $(VENV)/.installed: requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
+
+# ---- Verilog-A model ---------------------------------------------------------------
+# The model bench compiles its own copy; this one serves the wake-up sweeps and the
+# sequencer bench run by hand.
+model: build/model/quadosc.osdi
+
+build/model/quadosc.osdi: model/quadosc.va
+	mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $< > $(@D)/openvaf.log 2>&1
 
 # ---- gm/ID tables -------------------------------------------------------------
 sizing: build/sizing/gmid_pmos_typ.csv

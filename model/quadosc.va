@@ -1,0 +1,249 @@
+// ==============================================================================
+// quadosc.va  behavioural model of the quadrature oscillator macro
+// ==============================================================================
+// Continuous time only: OpenVAF compiles cross, timer, transition and absdelay
+// but gets them wrong, so every switch below is a smooth tanh step and every
+// comparator a state node with positive feedback.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+// ---- shared helpers ------------------------------------------------------------
+`define STEP(x, width)  (0.5 * (1.0 + tanh((x) / (width))))
+`define LOGIC(v)        `STEP((v) - 0.5 * vlogic, 0.02 * vlogic)
+
+// ==============================================================================
+// quadosc_model  oscillator, detector, comparators, AGC and bias
+// ==============================================================================
+module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good);
+    inout pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
+    electrical pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
+
+    // oscillator states; z1, z2 and the conveyor copies w1c, w2c in uA
+    electrical p1, n1, p2, c2z, z1, z2, w1c, w2c, bias_on;
+    // detector, comparator filter and comparator states
+    electrical vdet, vcmp, cmp_in, near_s, low_s, high_s;
+    // AGC integrator, and its trim current in uA for probing
+    electrical vc, cap, trim;
+
+    // ---- bias, from the cgm_bias bench ------------------------------------------
+    parameter real itail1     = 1.0e-6  from (0:inf);     // MCBTA1 tail input
+    parameter real ifix2      = 0.5e-6  from [0:inf);     // MCBTA2 fixed tail input
+    parameter real igrow2     = 0.3e-6  from [0:inf);     // added in GROW
+    parameter real ikick      = 1.0e-6  from [0:inf);     // kick current out of w1
+    parameter real tbias      = 0.5e-6  from (0:inf);     // bias start after release
+    parameter real tail_ratio = 3.0     from (0:inf);     // pair tail per tail input
+
+    // ---- core, from the osc_core AC benches ---------------------------------------
+    parameter real r1         = 53e3    from (0:inf);     // p1 to ground
+    parameter real cp1        = 0.2e-12 from [0:inf);     // p1 node
+    parameter real alpha1     = 1.0     from (0:inf);     // conveyor 1, w to p and n
+    parameter real tauw1      = 2e-9    from [0:inf);     // conveyor 1 lag
+    parameter real c1         = 3.0e-12 from (0:inf);     // n1 node
+    parameter real g1         = 0.1e-6  from [0:inf);     // n1 node
+    parameter real c2         = 3.0e-12 from (0:inf);     // p2 node, through rz2
+    parameter real rz2        = 1.0     from (0:inf);
+    parameter real cp2        = 0.1e-12 from [0:inf);     // p2 node, direct
+    parameter real g2         = 0.1e-6  from [0:inf);     // p2 node
+    parameter real alpha2     = 1.0     from (0:inf);     // conveyor 2, w to p
+    parameter real tauw2      = 2e-9    from [0:inf);     // conveyor 2 lag
+    parameter real gm1        = 19e-6   from (0:inf);     // MCBTA1 at itail1
+    parameter real tau1       = 2e-9    from [0:inf);     // MCBTA1 excess lag
+    parameter real gm2        = 19e-6   from (0:inf);     // MCBTA2 at tail2_ref
+    parameter real tail2_ref  = 1.0e-6  from (0:inf);
+    parameter real gm2_exp    = 0.8     from (0:2);       // gm2 against tail current
+    parameter real tau2       = 2e-9    from [0:inf);     // MCBTA2 excess lag
+    parameter real kout_i     = 1.0     from (0:inf);     // iout_i per MCBTA2 loop current
+    parameter real kout_q     = 1.0     from (0:inf);     // iout_q per MCBTA1 loop current
+    parameter real ghold      = 1e-4    from (0:inf);     // precharge switches
+
+    // ---- detector, from the amp_detector bench --------------------------------------
+    parameter real amp0       = 1.0e-6  from (0:inf);     // output amplitude of vdet0
+    parameter real vdet0      = 0.5     from (0:inf);
+    parameter real kdet       = 0.5e6   from (0:inf);     // vdet per A of amplitude
+    parameter real tdet       = 80e-9   from (0:inf);     // vdet pole
+    parameter real tcmp1      = 0.8e-6  from (0:inf);     // comparator filter poles
+    parameter real tcmp2      = 0.8e-6  from (0:inf);
+    parameter real kref       = 0.5e6   from (0:inf);     // vref per A of iref
+    parameter real iref_floor = 0.275e-6 from [0:inf);    // no comparator output below
+    parameter real near_on    = 0.855, near_off = 0.845;
+    parameter real low_on     = 0.955, low_off  = 0.945;
+    parameter real high_on    = 1.055, high_off = 1.045;
+    parameter real tcomp      = 50e-9   from (0:inf);     // comparator response
+    parameter real rin        = 10e3    from (0:inf);     // iref pin
+
+    // ---- AGC, from the agc bench ---------------------------------------------------
+    parameter real gma_slow   = 2e-9    from (0:inf);     // OTA, normal speed
+    parameter real gma_fast   = 8e-9    from (0:inf);     // OTA, fast speed
+    parameter real ima_slow   = 5e-9    from (0:inf);     // OTA current limits
+    parameter real ima_fast   = 20e-9   from (0:inf);
+    parameter real goa        = 1e-12   from [0:inf);     // OTA output
+    parameter real rz         = 2.2e6   from (0:inf);     // zero resistor
+    parameter real ci         = 4e-12   from (0:inf);     // integrating capacitor
+    parameter real cp         = 0.2e-12 from (0:inf);     // ripple capacitor
+    parameter real gt         = 3.2e-6  from (0:inf);     // V-to-I slope at the preset
+    parameter real itrim_pre  = 0.5e-6  from (0:inf);     // trim at the preset
+    parameter real itrim_max  = 1.5e-6  from (0:inf);     // trim range
+    parameter real gsw        = 1e-4    from (0:inf);     // preset switches
+
+    // ---- sweeps and logic ---------------------------------------------------------
+    parameter real bias_scale = 1.0     from (0:inf);     // every bias current
+    parameter real dtail2     = 0.0;                      // added MCBTA2 tail input
+    parameter real vlogic     = 1.2     from (0:inf);
+
+    real on, hold_on, kick_on, grow_on, run_on, fast_on;
+    real itail2, gm2_now, itl1, itl2, i1, i2, iw;
+    real amp, ii, iq, vref_now, floor_ok;
+    real near_thr, low_thr, high_thr;
+    real gma, ima, iota, trim_k, trim_vs, itrim;
+
+    analog begin
+        // ---- control inputs -----------------------------------------------------
+        on      = V(bias_on);
+        hold_on = `LOGIC(V(hold));
+        kick_on = `LOGIC(V(kick));
+        grow_on = `LOGIC(V(grow));
+        run_on  = `LOGIC(V(agc_run)) * (1.0 - `LOGIC(V(pd)));
+        fast_on = `LOGIC(V(agc_fast));
+
+        // bias settles after release
+        I(bias_on) <+ (V(bias_on) - (1.0 - `LOGIC(V(pd)))) / 1.0;
+        I(bias_on) <+ ddt(tbias * V(bias_on));
+
+        // ---- AGC trim, smooth V-to-I through the preset point ------------------------
+        trim_k  = itrim_max / itrim_pre - 1.0;
+        trim_vs = itrim_max * trim_k / ((1.0 + trim_k) * (1.0 + trim_k) * gt);
+        itrim   = itrim_max / (1.0 + trim_k * exp(-V(vc) / trim_vs));
+        I(trim) <+ V(trim) - 1e6 * itrim;
+
+        // ---- tail currents and transconductances --------------------------------------
+        itail2  = bias_scale * (ifix2 + grow_on * igrow2 + itrim) + dtail2;
+        itail2  = max(itail2, 1e-12);
+        gm2_now = gm2 * pow(itail2 / tail2_ref, gm2_exp);
+        itl1    = tail_ratio * itail1 * bias_scale;
+        itl2    = tail_ratio * itail2;
+
+        // OTA pairs steer at most their tail
+        i1 = on * itl1 * tanh(gm1 * bias_scale * (V(p1) - V(n1)) / itl1);
+        i2 = on * itl2 * tanh(gm2_now * V(p2) / itl2);
+
+        // excess lag of the conveyor and mirrors, z1 and z2 in uA
+        I(z1) <+ V(z1) - 1e6 * i1;
+        I(z1) <+ ddt(tau1 * V(z1));
+        I(z2) <+ V(z2) - 1e6 * i2;
+        I(z2) <+ ddt(tau2 * V(z2));
+
+        // ---- MCBTA1, all-pass ----------------------------------------------------------
+        // Both conveyors invert: w current leaves p and n.
+        iw = 1e-6 * V(z2) - on * kick_on * ikick * bias_scale;
+        I(w1c) <+ V(w1c) - 1e6 * alpha1 * iw;
+        I(w1c) <+ ddt(tauw1 * V(w1c));
+        I(p1) <+ V(p1) / r1 + ddt(cp1 * V(p1)) + on * 1e-6 * V(w1c);
+        I(n1) <+ g1 * V(n1) + ddt(c1 * V(n1)) + on * 1e-6 * V(w1c) - 1e-6 * V(z1);
+        I(n1, p1) <+ ghold * hold_on * V(n1, p1);
+
+        // ---- MCBTA2, integrator ----------------------------------------------------------
+        I(p2, c2z) <+ V(p2, c2z) / rz2;
+        I(c2z)     <+ ddt(c2 * V(c2z));
+        I(w2c)     <+ V(w2c) - alpha2 * V(z1);
+        I(w2c)     <+ ddt(tauw2 * V(w2c));
+        I(p2)      <+ g2 * V(p2) + ddt(cp2 * V(p2)) + on * 1e-6 * V(w2c);
+        I(p2)      <+ ghold * hold_on * V(p2);
+
+        // ---- outputs -------------------------------------------------------------------
+        ii = kout_i * 1e-6 * V(z2);
+        iq = kout_q * 1e-6 * V(z1);
+        I(iout_i) <+ -ii;
+        I(iout_q) <+ -iq;
+
+        // ---- detector on the continuous I/Q envelope --------------------------------------
+        amp = sqrt(ii * ii + iq * iq + 1e-18);
+        I(vdet) <+ V(vdet) - on * (vdet0 + kdet * (amp - amp0));
+        I(vdet) <+ ddt(tdet * V(vdet));
+        I(vcmp) <+ V(vcmp) - V(vdet);
+        I(vcmp) <+ ddt(tcmp1 * V(vcmp));
+        I(cmp_in) <+ V(cmp_in) - V(vcmp);
+        I(cmp_in) <+ ddt(tcmp2 * V(cmp_in));
+
+        I(iref) <+ V(iref) / rin;
+        vref_now = kref * V(iref) / rin;
+        floor_ok = `STEP(V(iref) / rin - iref_floor, 0.02 * iref_floor + 1e-12);
+
+        // ---- comparators with hysteresis ------------------------------------------------
+        near_thr = vref_now * (near_on - (near_on - near_off) * V(near_s));
+        low_thr  = vref_now * (low_on - (low_on - low_off) * V(low_s));
+        high_thr = vref_now * (high_on - (high_on - high_off) * V(high_s));
+        I(near_s) <+ V(near_s) - `STEP(V(vdet) - near_thr, 1e-4);
+        I(near_s) <+ ddt(tcomp * V(near_s));
+        I(low_s)  <+ V(low_s) - `STEP(V(cmp_in) - low_thr, 1e-4);
+        I(low_s)  <+ ddt(tcomp * V(low_s));
+        I(high_s) <+ V(high_s) - `STEP(V(cmp_in) - high_thr, 1e-4);
+        I(high_s) <+ ddt(tcomp * V(high_s));
+
+        V(amp_near) <+ vlogic * on * floor_ok * V(near_s);
+        V(amp_good) <+ vlogic * on * floor_ok * V(low_s) * (1.0 - V(high_s));
+
+        // ---- AGC error amplifier, integrating on ci with the rz zero ------------------------
+        gma  = gma_slow + fast_on * (gma_fast - gma_slow);
+        ima  = ima_slow + fast_on * (ima_fast - ima_slow);
+        iota = run_on * ima * tanh(gma * (vref_now - V(vdet)) / ima);
+        I(vc)      <+ -iota + goa * V(vc) + ddt(cp * V(vc));
+        I(vc, cap) <+ V(vc, cap) / rz;
+        I(cap)     <+ ddt(ci * V(cap));
+        I(vc)      <+ gsw * (1.0 - run_on) * V(vc);
+        I(cap)     <+ gsw * (1.0 - run_on) * V(cap);
+    end
+endmodule
+
+// ==============================================================================
+// quadosc_agc_loop  the AGC loop in the envelope domain, for its phase margin
+// ==============================================================================
+// The oscillator becomes its envelope: a relative excess of MCBTA2's tail input
+// over the oscillation condition grows the amplitude at growth per second. The
+// loop is broken between trim_out (the trim current, as a voltage in uA) and
+// trim_in, so that an ac run gives its gain and phase.
+module quadosc_agc_loop(trim_in, trim_out, amp_out);
+    inout trim_in, trim_out, amp_out;
+    electrical trim_in, trim_out, amp_out;
+    electrical amp, vdet, vc, cap;
+
+    parameter real amp0       = 1.0e-6;
+    parameter real growth     = 1e5;          // 1/s of envelope per A of tail input
+    parameter real compress   = 0.0;          // 1/s per A of amplitude above amp0
+    parameter real itrim0     = 0.5e-6;       // trim at the oscillation condition
+    parameter real vdet0      = 0.5;
+    parameter real kdet       = 0.5e6;
+    parameter real tdet       = 80e-9;
+    parameter real vref       = 0.5;
+    parameter real gma_slow   = 2e-9;
+    parameter real gma_fast   = 8e-9;
+    parameter real goa        = 1e-12;
+    parameter real rz         = 2.2e6;
+    parameter real ci         = 4e-12;
+    parameter real cp         = 0.2e-12;
+    parameter real gt         = 3.2e-6;
+    parameter real itrim_pre  = 0.5e-6;
+    parameter real itrim_max  = 1.5e-6;
+    parameter integer fast    = 0 from [0:1];
+
+    real gma, trim_k, trim_vs, itrim;
+
+    analog begin
+        // amplitude in uA about amp0
+        I(amp) <+ ddt(V(amp)) - 1e6 * amp0 * (growth * (1e-6 * V(trim_in) - itrim0) - compress * 1e-6 * V(amp));
+        V(amp_out) <+ V(amp);
+
+        I(vdet) <+ V(vdet) - (vdet0 + kdet * 1e-6 * V(amp));
+        I(vdet) <+ ddt(tdet * V(vdet));
+
+        gma = fast ? gma_fast : gma_slow;
+        I(vc)      <+ -gma * (vref - V(vdet)) + goa * V(vc) + ddt(cp * V(vc));
+        I(vc, cap) <+ V(vc, cap) / rz;
+        I(cap)     <+ ddt(ci * V(cap));
+
+        trim_k  = itrim_max / itrim_pre - 1.0;
+        trim_vs = itrim_max * trim_k / ((1.0 + trim_k) * (1.0 + trim_k) * gt);
+        itrim   = itrim_max / (1.0 + trim_k * exp(-V(vc) / trim_vs));
+        V(trim_out) <+ itrim * 1e6;
+    end
+endmodule
