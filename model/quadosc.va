@@ -15,6 +15,9 @@
 // ==============================================================================
 // quadosc_model  oscillator, detector, comparators, AGC and bias
 // ==============================================================================
+// The defaults are the typ corner as the model bench extracted it (signoff sim
+// of the model bench at typ, commit fd565a4); the bench passes every corner's
+// own values on the model card.
 module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good);
     inout pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
     electrical pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
@@ -27,69 +30,69 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     electrical vc, cap, trim;
 
     // ---- bias, from the cgm_bias bench ------------------------------------------
-    parameter real itail1     = 1.0e-6  from (0:inf);     // MCBTA1 tail input
-    parameter real ifix2      = 0.5e-6  from [0:inf);     // MCBTA2 fixed tail input
-    parameter real igrow2     = 0.3e-6  from [0:inf);     // added in GROW
-    parameter real ikick      = 1.0e-6  from [0:inf);     // kick current out of w1
-    parameter real tbias      = 0.5e-6  from (0:inf);     // bias start after release
-    parameter real tail_ratio = 3.0     from (0:inf);     // pair tail per tail input
+    parameter real    itail1     = 1.003e-06  from (0:inf);// MCBTA1 tail input
+    parameter real    ifix2      = 5.015e-07  from [0:inf);// MCBTA2 fixed tail input
+    parameter real    igrow2     = 8.943e-07  from [0:inf);// added in GROW
+    parameter real    ikick      = 9.972e-07  from [0:inf);// kick current out of w1
+    parameter real    tbias      = 0.5e-6     from (0:inf);// bias start after release
+    parameter real    tail_ratio = 3.0        from (0:inf);// pair tail per tail input
 
     // ---- core, from the osc_core AC benches ---------------------------------------
-    parameter real r1         = 53e3    from (0:inf);     // p1 to ground
-    parameter real cp1        = 0.2e-12 from [0:inf);     // p1 node
-    parameter real alpha1     = 1.0     from (0:inf);     // conveyor 1, w to p and n
-    parameter real tauw1      = 2e-9    from [0:inf);     // conveyor 1 lag
-    parameter real c1         = 3.0e-12 from (0:inf);     // n1 node
-    parameter real g1         = 0.1e-6  from [0:inf);     // n1 node
-    parameter real c2         = 3.0e-12 from (0:inf);     // p2 node, through rz2
-    parameter real rz2        = 1.0     from (0:inf);
-    parameter real cp2        = 0.1e-12 from [0:inf);     // p2 node, direct
-    parameter real g2         = 0.1e-6  from [0:inf);     // p2 node
-    parameter real alpha2     = 1.0     from (0:inf);     // conveyor 2, w to p
-    parameter real tauw2      = 2e-9    from [0:inf);     // conveyor 2 lag
-    parameter real gm1        = 19e-6   from (0:inf);     // MCBTA1 at itail1
-    parameter real tau1       = 2e-9    from [0:inf);     // MCBTA1 excess lag
-    parameter real gm2        = 19e-6   from (0:inf);     // MCBTA2 at tail2_ref
-    parameter real tail2_ref  = 1.0e-6  from (0:inf);
-    parameter real gm2_exp    = 0.8     from (0:2);       // gm2 against tail current
-    parameter real tau2       = 2e-9    from [0:inf);     // MCBTA2 excess lag
-    parameter real kout_i     = 1.0     from (0:inf);     // iout_i per MCBTA2 loop current
-    parameter real kout_q     = 1.0     from (0:inf);     // iout_q per MCBTA1 loop current
-    parameter real ghold      = 1e-4    from (0:inf);     // precharge switches
+    parameter real    r1         = 5.089e+04  from (0:inf);// p1 to ground
+    parameter real    cp1        = 8.947e-14  from [0:inf);// p1 node
+    parameter real    alpha1     = 0.9814     from (0:inf);// conveyor 1, w to p and n
+    parameter real    tauw1      = 2.439e-09  from [0:inf);// conveyor 1 lag
+    parameter real    c1         = 3.019e-12  from (0:inf);// n1 node
+    parameter real    g1         = 4.097e-07  from [0:inf);// n1 node
+    parameter real    c2         = 2.99e-12   from (0:inf);// p2 node, through rz2
+    parameter real    rz2        = 2893.0     from (0:inf);
+    parameter real    cp2        = 0.0        from [0:inf);// p2 node, direct (the bench folds it into c2)
+    parameter real    g2         = 1.356e-07  from [0:inf);// p2 node
+    parameter real    alpha2     = 0.9719     from (0:inf);// conveyor 2, w to p
+    parameter real    tauw2      = 4.17e-09   from [0:inf);// conveyor 2 lag
+    parameter real    gm1        = 1.962e-05  from (0:inf);// MCBTA1 at itail1
+    parameter real    tau1       = 8.085e-09  from [0:inf);// MCBTA1 excess lag
+    parameter real    gm2        = 1.941e-05  from (0:inf);// MCBTA2 at tail2_ref
+    parameter real    tail2_ref  = 9.877e-07  from (0:inf);
+    parameter real    gm2_exp    = 0.6147     from (0:2); // gm2 against tail current
+    parameter real    tau2       = 7.505e-09  from [0:inf);// MCBTA2 excess lag
+    parameter real    kout_i     = 1.003      from (0:inf);// iout_i per MCBTA2 loop current
+    parameter real    kout_q     = 1.0        from (0:inf);// iout_q per MCBTA1 loop current
+    parameter real    ghold      = 1e-4       from (0:inf);// precharge switches
 
     // ---- detector, from the amp_detector bench --------------------------------------
-    parameter real amp0       = 1.0e-6  from (0:inf);     // output amplitude of vdet0
-    parameter real vdet0      = 0.5     from (0:inf);
-    parameter real kdet       = 0.5e6   from (0:inf);     // vdet per A of amplitude
-    parameter real tdet       = 80e-9   from (0:inf);     // vdet pole
-    parameter real tcmp1      = 0.8e-6  from (0:inf);     // comparator filter poles
-    parameter real tcmp2      = 0.8e-6  from (0:inf);
-    parameter real kref       = 0.5e6   from (0:inf);     // vref per A of iref
-    parameter real iref_floor = 0.275e-6 from [0:inf);    // no comparator output below
+    parameter real    amp0       = 1.0e-6     from (0:inf);// output amplitude of vdet0
+    parameter real    vdet0      = 0.2515     from (0:inf);
+    parameter real    kdet       = 2.53e+05   from (0:inf);// vdet per A of amplitude
+    parameter real    tdet       = 8.838e-08  from (0:inf);// vdet pole
+    parameter real    tcmp1      = 1.26e-06   from (0:inf);// comparator filter poles
+    parameter real    tcmp2      = 9.311e-07  from (0:inf);
+    parameter real    kref       = 2.5e+05    from (0:inf);// vref per A of iref
+    parameter real    iref_floor = 0.275e-6   from [0:inf);// no comparator output below
     parameter real near_on    = 0.855, near_off = 0.845;
     parameter real low_on     = 0.955, low_off  = 0.945;
     parameter real high_on    = 1.055, high_off = 1.045;
-    parameter real tcomp      = 50e-9   from (0:inf);     // comparator response
-    parameter real rin        = 10e3    from (0:inf);     // iref pin
+    parameter real    tcomp      = 50e-9      from (0:inf);// comparator response
+    parameter real    rin        = 10e3       from (0:inf);// iref pin
 
     // ---- AGC, from the agc bench ---------------------------------------------------
-    parameter real gma_slow   = 2e-9    from (0:inf);     // OTA, normal speed
-    parameter real gma_fast   = 8e-9    from (0:inf);     // OTA, fast speed
-    parameter real ima_slow   = 5e-9    from (0:inf);     // OTA current limits
-    parameter real ima_fast   = 20e-9   from (0:inf);
-    parameter real goa        = 1e-12   from [0:inf);     // OTA output
-    parameter real rz         = 2.2e6   from (0:inf);     // zero resistor
-    parameter real ci         = 4e-12   from (0:inf);     // integrating capacitor
-    parameter real cp         = 0.2e-12 from (0:inf);     // ripple capacitor
-    parameter real gt         = 3.2e-6  from (0:inf);     // V-to-I slope at the preset
-    parameter real itrim_pre  = 0.5e-6  from (0:inf);     // trim at the preset
-    parameter real itrim_max  = 1.5e-6  from (0:inf);     // trim range
-    parameter real gsw        = 1e-4    from (0:inf);     // preset switches
+    parameter real    gma_slow   = 1.927e-07  from (0:inf);// OTA, normal speed
+    parameter real    gma_fast   = 7.044e-07  from (0:inf);// OTA, fast speed
+    parameter real    ima_slow   = 1.743e-08  from (0:inf);// OTA current limits
+    parameter real    ima_fast   = 6.366e-08  from (0:inf);
+    parameter real    goa        = 1.479e-10  from [0:inf);// OTA output
+    parameter real    rz         = 2.026e+06  from (0:inf);// zero resistor
+    parameter real    ci         = 4.349e-12  from (0:inf);// integrating capacitor
+    parameter real    cp         = 3.29e-13   from (0:inf);// ripple capacitor
+    parameter real    gt         = 2.907e-06  from (0:inf);// V-to-I slope at the preset
+    parameter real    itrim_pre  = 4.862e-07  from (0:inf);// trim at the preset
+    parameter real    itrim_max  = 1.62e-06   from (0:inf);// trim range
+    parameter real    gsw        = 1e-4       from (0:inf);// preset switches
 
     // ---- sweeps and logic ---------------------------------------------------------
-    parameter real bias_scale = 1.0     from (0:inf);     // every bias current
-    parameter real dtail2     = 0.0;                      // added MCBTA2 tail input
-    parameter real vlogic     = 1.2     from (0:inf);
+    parameter real    bias_scale = 1.0        from (0:inf);// every bias current
+    parameter real    dtail2     = 0.0;                   // added MCBTA2 tail input
+    parameter real    vlogic     = 1.2        from (0:inf);
 
     real on, hold_on, kick_on, grow_on, run_on, fast_on;
     real itail2, gm2_now, itl1, itl2, i1, i2, iw;
@@ -207,24 +210,24 @@ module quadosc_agc_loop(trim_in, trim_out, amp_out);
     electrical trim_in, trim_out, amp_out;
     electrical amp, vdet, vc, cap;
 
-    parameter real amp0       = 1.0e-6;
-    parameter real growth     = 1e5;          // 1/s of envelope per A of tail input
-    parameter real compress   = 0.0;          // 1/s per A of amplitude above amp0
-    parameter real itrim0     = 0.5e-6;       // trim at the oscillation condition
-    parameter real vdet0      = 0.5;
-    parameter real kdet       = 0.5e6;
-    parameter real tdet       = 80e-9;
-    parameter real vref       = 0.5;
-    parameter real gma_slow   = 2e-9;
-    parameter real gma_fast   = 8e-9;
-    parameter real goa        = 1e-12;
-    parameter real rz         = 2.2e6;
-    parameter real ci         = 4e-12;
-    parameter real cp         = 0.2e-12;
-    parameter real gt         = 3.2e-6;
-    parameter real itrim_pre  = 0.5e-6;
-    parameter real itrim_max  = 1.5e-6;
-    parameter integer fast    = 0 from [0:1];
+    parameter real    amp0       = 1.0e-6;
+    parameter real    growth     = 1.399e+12;             // 1/s of envelope per A of tail input
+    parameter real    compress   = 1.651e+11;             // 1/s per A of amplitude above amp0
+    parameter real    itrim0     = 5.821e-07;             // trim at the oscillation condition
+    parameter real    vdet0      = 0.2515;
+    parameter real    kdet       = 2.53e+05;
+    parameter real    tdet       = 8.838e-08;
+    parameter real    vref       = 0.25;
+    parameter real    gma_slow   = 1.927e-07;
+    parameter real    gma_fast   = 7.044e-07;
+    parameter real    goa        = 1.479e-10;
+    parameter real    rz         = 2.026e+06;
+    parameter real    ci         = 4.349e-12;
+    parameter real    cp         = 3.29e-13;
+    parameter real    gt         = 2.907e-06;
+    parameter real    itrim_pre  = 4.862e-07;
+    parameter real    itrim_max  = 1.62e-06;
+    parameter integer fast       = 0          from [0:1];
 
     real gma, trim_k, trim_vs, itrim;
 
