@@ -30,67 +30,67 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     electrical vc, cap, trim;
 
     // ---- bias, from the cgm_bias bench ------------------------------------------
-    parameter real    itail1     = 1.003e-06  from (0:inf);// MCBTA1 tail input
-    parameter real    ifix2      = 5.015e-07  from [0:inf);// MCBTA2 fixed tail input
-    parameter real    igrow2     = 8.943e-07  from [0:inf);// added in GROW
-    parameter real    ikick      = 9.972e-07  from [0:inf);// kick current out of w1
-    parameter real    tbias      = 0.5e-6     from (0:inf);// bias start after release
-    parameter real    tail_ratio = 3.0        from (0:inf);// pair tail per tail input
+    parameter real    itail1     = 1.003e-06  from (0:inf);  // MCBTA1 tail input
+    parameter real    ifix2      = 5.015e-07  from [0:inf);  // MCBTA2 fixed tail input
+    parameter real    igrow2     = 8.943e-07  from [0:inf);  // added in GROW
+    parameter real    ikick      = 9.972e-07  from [0:inf);  // kick current out of w1
+    parameter real    tbias      = 0.5e-6     from (0:inf);  // bias start after release
+    parameter real    tail_ratio = 3.0        from (0:inf);  // pair tail per tail input
 
     // ---- core, from the osc_core AC benches ---------------------------------------
-    parameter real    r1         = 5.089e+04  from (0:inf);// p1 to ground
-    parameter real    cp1        = 8.947e-14  from [0:inf);// p1 node
-    parameter real    alpha1     = 0.9814     from (0:inf);// conveyor 1, w to p and n
-    parameter real    tauw1      = 2.439e-09  from [0:inf);// conveyor 1 lag
-    parameter real    c1         = 3.019e-12  from (0:inf);// n1 node
-    parameter real    g1         = 4.097e-07  from [0:inf);// n1 node
-    parameter real    c2         = 2.99e-12   from (0:inf);// p2 node, through rz2
+    parameter real    r1         = 5.089e+04  from (0:inf);  // p1 to ground
+    parameter real    cp1        = 8.947e-14  from [0:inf);  // p1 node
+    parameter real    alpha1     = 0.9814     from (0:inf);  // conveyor 1, w to p and n
+    parameter real    tauw1      = 2.439e-09  from [0:inf);  // conveyor 1 lag
+    parameter real    c1         = 3.019e-12  from (0:inf);  // n1 node
+    parameter real    g1         = 4.097e-07  from [0:inf);  // n1 node
+    parameter real    c2         = 2.99e-12   from (0:inf);  // p2 node, through rz2
     parameter real    rz2        = 2893.0     from (0:inf);
-    parameter real    cp2        = 0.0        from [0:inf);// p2 node, direct (the bench folds it into c2)
-    parameter real    g2         = 1.356e-07  from [0:inf);// p2 node
-    parameter real    alpha2     = 0.9719     from (0:inf);// conveyor 2, w to p
-    parameter real    tauw2      = 4.17e-09   from [0:inf);// conveyor 2 lag
-    parameter real    gm1        = 1.962e-05  from (0:inf);// MCBTA1 at itail1
-    parameter real    tau1       = 8.085e-09  from [0:inf);// MCBTA1 excess lag
-    parameter real    gm2        = 1.941e-05  from (0:inf);// MCBTA2 at tail2_ref
+    parameter real    cp2        = 0.0        from [0:inf);  // p2 node, direct (the bench folds it into c2)
+    parameter real    g2         = 1.356e-07  from [0:inf);  // p2 node
+    parameter real    alpha2     = 0.9719     from (0:inf);  // conveyor 2, w to p
+    parameter real    tauw2      = 4.17e-09   from [0:inf);  // conveyor 2 lag
+    parameter real    gm1        = 1.962e-05  from (0:inf);  // MCBTA1 at itail1
+    parameter real    tau1       = 8.085e-09  from [0:inf);  // MCBTA1 excess lag
+    parameter real    gm2        = 1.941e-05  from (0:inf);  // MCBTA2 at tail2_ref
     parameter real    tail2_ref  = 9.877e-07  from (0:inf);
     parameter real    gm2_exp    = 0.6147     from (0:2); // gm2 against tail current
-    parameter real    tau2       = 7.505e-09  from [0:inf);// MCBTA2 excess lag
-    parameter real    kout_i     = 1.003      from (0:inf);// iout_i per MCBTA2 loop current
-    parameter real    kout_q     = 1.0        from (0:inf);// iout_q per MCBTA1 loop current
-    parameter real    ghold      = 1e-4       from (0:inf);// precharge switches
+    parameter real    tau2       = 7.505e-09  from [0:inf);  // MCBTA2 excess lag
+    parameter real    kout_i     = 1.003      from (0:inf);  // iout_i per MCBTA2 loop current
+    parameter real    kout_q     = 1.0        from (0:inf);  // iout_q per MCBTA1 loop current
+    parameter real    ghold      = 1e-4       from (0:inf);  // precharge switches
 
     // ---- detector, from the amp_detector bench --------------------------------------
-    parameter real    amp0       = 1.0e-6     from (0:inf);// output amplitude of vdet0
+    parameter real    amp0       = 1.0e-6     from (0:inf);  // output amplitude of vdet0
     parameter real    vdet0      = 0.2515     from (0:inf);
-    parameter real    kdet       = 2.53e+05   from (0:inf);// vdet per A of amplitude
-    parameter real    tdet       = 8.838e-08  from (0:inf);// vdet pole
-    parameter real    tcmp1      = 1.26e-06   from (0:inf);// comparator filter poles
+    parameter real    kdet       = 2.53e+05   from (0:inf);  // vdet per A of amplitude
+    parameter real    tdet       = 8.838e-08  from (0:inf);  // vdet pole
+    parameter real    tcmp1      = 1.26e-06   from (0:inf);  // comparator filter poles
     parameter real    tcmp2      = 9.311e-07  from (0:inf);
-    parameter real    kref       = 2.5e+05    from (0:inf);// vref per A of iref
-    parameter real    iref_floor = 0.275e-6   from [0:inf);// no comparator output below
+    parameter real    kref       = 2.5e+05    from (0:inf);  // vref per A of iref
+    parameter real    iref_floor = 0.275e-6   from [0:inf);  // no comparator output below
     parameter real near_on    = 0.855, near_off = 0.845;
     parameter real low_on     = 0.955, low_off  = 0.945;
     parameter real high_on    = 1.055, high_off = 1.045;
-    parameter real    tcomp      = 50e-9      from (0:inf);// comparator response
-    parameter real    rin        = 10e3       from (0:inf);// iref pin
+    parameter real    tcomp      = 50e-9      from (0:inf);  // comparator response
+    parameter real    rin        = 10e3       from (0:inf);  // iref pin
 
     // ---- AGC, from the agc bench ---------------------------------------------------
-    parameter real    gma_slow   = 1.927e-07  from (0:inf);// OTA, normal speed
-    parameter real    gma_fast   = 7.044e-07  from (0:inf);// OTA, fast speed
-    parameter real    ima_slow   = 1.743e-08  from (0:inf);// OTA current limits
+    parameter real    gma_slow   = 1.927e-07  from (0:inf);  // OTA, normal speed
+    parameter real    gma_fast   = 7.044e-07  from (0:inf);  // OTA, fast speed
+    parameter real    ima_slow   = 1.743e-08  from (0:inf);  // OTA current limits
     parameter real    ima_fast   = 6.366e-08  from (0:inf);
-    parameter real    goa        = 1.479e-10  from [0:inf);// OTA output
-    parameter real    rz         = 2.026e+06  from (0:inf);// zero resistor
-    parameter real    ci         = 4.349e-12  from (0:inf);// integrating capacitor
-    parameter real    cp         = 3.29e-13   from (0:inf);// ripple capacitor
-    parameter real    gt         = 2.907e-06  from (0:inf);// V-to-I slope at the preset
-    parameter real    itrim_pre  = 4.862e-07  from (0:inf);// trim at the preset
-    parameter real    itrim_max  = 1.62e-06   from (0:inf);// trim range
-    parameter real    gsw        = 1e-4       from (0:inf);// preset switches
+    parameter real    goa        = 1.479e-10  from [0:inf);  // OTA output
+    parameter real    rz         = 2.026e+06  from (0:inf);  // zero resistor
+    parameter real    ci         = 4.349e-12  from (0:inf);  // integrating capacitor
+    parameter real    cp         = 3.29e-13   from (0:inf);  // ripple capacitor
+    parameter real    gt         = 2.907e-06  from (0:inf);  // V-to-I slope at the preset
+    parameter real    itrim_pre  = 4.862e-07  from (0:inf);  // trim at the preset
+    parameter real    itrim_max  = 1.62e-06   from (0:inf);  // trim range
+    parameter real    gsw        = 1e-4       from (0:inf);  // preset switches
 
     // ---- sweeps and logic ---------------------------------------------------------
-    parameter real    bias_scale = 1.0        from (0:inf);// every bias current
+    parameter real    bias_scale = 1.0        from (0:inf);  // every bias current
     parameter real    dtail2     = 0.0;                   // added MCBTA2 tail input
     parameter real    vlogic     = 1.2        from (0:inf);
 
