@@ -3,14 +3,16 @@ model quadosc  whole circuit from a release to settled RUN cycles
 * quadosc_tran.sp  quadosc on transistors, one release, stopped after READY
 * ==============================================================================
 * The run stops ${settle} after READY, so that it holds about ten cycles in RUN at
-* every corner, and at tstop if READY never rises.
+* every corner, and at tstop if READY never rises. Only the frequency is read, so
+* reltol is relaxed to 3e-3: at typ it moved the frequency by 7 ppm against 1e-3
+* and took 84 s of CPU instead of 119 s.
 .include ${header}
 .include ${netlist}
 .include ${stdcells}
 .include quadosc_top.spice
 
 .param tedge = 2n
-.option rshunt=1e12
+.option rshunt=1e12 reltol=3e-3
 
 * ---- supplies, pd and clk ------------------------------------------------------------
 VDDA  vdda  0     {vdd}
