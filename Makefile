@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all venv sizing layout layout-png typ bench crossings pair_ac_guess check test signoff clean rules FORCE
+.PHONY: all venv sizing layout layout-png typ bench crossings pair_ac_guess flow check test signoff clean rules FORCE
 
 all: venv rtl sizing layout
 
@@ -59,6 +59,10 @@ pair_ac_guess: venv rtl layout
 # ---- crossing corners and supply ramps, outside CI ---------------------------------
 crossings: venv rtl layout
 	python3 benches/crossings.py
+
+# ---- stock OpenROAD flow of the sequencer ------------------------------------------
+flow:
+	python3 benches/sequencer_flow.py build/flow
 
 # ---- tests and sign-off ------------------------------------------------------------
 test: venv rtl
