@@ -218,24 +218,41 @@ def quadrature_error(time, wave_i, wave_q, min_cycles=5):
 
 # ---- distortion ----------------------------------------------------------------
 
-def thd(time, wave, min_cycles=5, harmonics=HARMONICS):
-    """THD in percent by Hann-windowed FFT over whole cycles, harmonics 2 to 9."""
+@dataclass
+class Spectrum:
+    frequency: np.ndarray
+    power: np.ndarray
+    cycles: int
+
+    def harmonic(self, order):
+        """Power of one harmonic, summed over the bins that the Hann window spreads it to."""
+        centre = order * self.cycles
+        return self.power[centre - THD_BIN_SPAN:centre + THD_BIN_SPAN + 1].sum()
+
+
+def spectrum(time, wave, min_cycles=5):
+    """Hann-windowed power spectrum over whole cycles, mean removed.
+
+    The fundamental falls exactly on bin cycles and harmonic n on bin n * cycles.
+    """
     time, (wave,) = _check(time, wave)
     crossings = whole_cycles(time, wave, min_cycles)
     cycles, (samples,) = _resample(time, (wave,), crossings)
-    if cycles < 2 * THD_BIN_SPAN + 1:
-        raise SignalError(f"THD needs at least {2 * THD_BIN_SPAN + 1} whole cycles")
-
     samples = samples - np.mean(samples)
     window = np.hanning(samples.size + 1)[:-1]
     power = np.abs(np.fft.rfft(samples * window)) ** 2
+    frequency = np.arange(power.size) / (crossings[-1] - crossings[0])
+    return Spectrum(frequency=frequency, power=power, cycles=cycles)
 
-    def band(order):
-        centre = order * cycles
-        return power[centre - THD_BIN_SPAN:centre + THD_BIN_SPAN + 1].sum()
 
-    fundamental = band(1)
+def thd(time, wave, min_cycles=5, harmonics=HARMONICS):
+    """THD in percent by Hann-windowed FFT over whole cycles, harmonics 2 to 9."""
+    found = spectrum(time, wave, min_cycles)
+    if found.cycles < 2 * THD_BIN_SPAN + 1:
+        raise SignalError(f"THD needs at least {2 * THD_BIN_SPAN + 1} whole cycles")
+
+    fundamental = found.harmonic(1)
     if fundamental <= 0:
         raise SignalError("no fundamental")
-    distortion = sum(band(order) for order in harmonics)
+    distortion = sum(found.harmonic(order) for order in harmonics)
     return float(100.0 * np.sqrt(distortion / fundamental))
