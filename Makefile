@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all venv sizing layout layout-png typ bench crossings pair_ac_guess check test signoff clean rules FORCE
+.PHONY: all venv sizing layout layout-png plots typ bench crossings pair_ac_guess check test signoff clean rules FORCE
 
 all: venv rtl sizing layout
 
@@ -40,6 +40,12 @@ build/gds/osc_core.gds: layout/osc_core.py FORCE
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/osc_core.gds doc/osc_core_layout.png
+
+# ---- datasheet plots from a sign-off run ----------------------------------------------
+RUN ?= build/signoff/quadosc
+
+plots: venv
+	python3 doc/plots.py $(RUN) doc/plots
 
 # ---- whole circuit at one corner ------------------------------------------------
 typ: venv rtl
