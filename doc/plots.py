@@ -27,15 +27,15 @@ CORNER_ORDER = ("typ", "slow", "fast")
 SIZE = (6.0, 3.5)
 DPI = 100
 
-WAKE_SPAN = 45e-6
-WAKE_MARGIN = 5e-6
-SHOWN_CYCLES = 4
-SPECTRUM_SPAN = 10e6
-SPECTRUM_FLOOR = -120.0
+WAKE_SPAN       = 45e-6
+WAKE_MARGIN     = 5e-6
+SHOWN_CYCLES    = 4
+SPECTRUM_SPAN   = 10e6
+SPECTRUM_FLOOR  = -120.0
 SHOWN_HARMONICS = range(2, 6)
 
 # sign-off rows that the corner plot must agree with, and the largest relative difference
-ROWS = {"freq": ("MHz", "freq_mhz"), "quad": ("deg", "quad_err_deg")}
+ROWS      = {"freq": "MHz", "quad": "deg"}
 AGREEMENT = 1e-4
 
 
@@ -53,13 +53,13 @@ def shown_path(folder):
         return str(folder)
 
 
-def find_corners(run):
+def find_corners(run, values):
+    """Every corner that the osc bench ran, from its folders and from the freq rows."""
     bench = run / "spec" / "osc"
     if not bench.is_dir():
         raise PlotError(f"no osc bench in the run: {bench} is not a folder")
-    found = [path.parent.name for path in bench.glob("*/" + osc.RAW_NAME)]
-    if not found:
-        raise PlotError(f"no {osc.RAW_NAME} under {bench}")
+    found = {path.name for path in bench.iterdir() if path.is_dir()}
+    found |= {entry["where"] for entry in values[1] if entry["row"] == "freq"}
     if "typ" not in found:
         raise PlotError(f"{bench / 'typ' / osc.RAW_NAME} is missing, and the typ plots need it")
     known = [corner for corner in CORNER_ORDER if corner in found]
@@ -80,7 +80,7 @@ def read_values(run):
 
 def signed_off(values, row, corner):
     path, rows = values
-    unit = ROWS[row][0]
+    unit = ROWS[row]
     matches = [entry for entry in rows if entry["row"] == row and entry["where"] == corner]
     if not matches:
         raise PlotError(f"{path} has no row {row} at corner {corner}")
@@ -256,8 +256,8 @@ def make_plots(run, out):
     run, out = Path(run), Path(out)
     if not run.is_dir():
         raise PlotError(f"run folder not found: {run}")
-    corners = find_corners(run)
     values = read_values(run)
+    corners = find_corners(run, values)
 
     waves = {corner: raw.read(run / "spec" / "osc" / corner / osc.RAW_NAME, osc.TRACES)
              for corner in corners}

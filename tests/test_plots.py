@@ -78,14 +78,21 @@ def test_table_lists_every_corner(good_run, tmp_path):
 # ---- plain failures ----------------------------------------------------------------
 
 def test_missing_raw_file_fails(tmp_path):
-    broken = tmp_path / "run"
-    write_run(broken)
-    (broken / "spec" / "osc" / "slow" / osc.RAW_NAME).write_bytes(b"")
+    broken = write_run(tmp_path / "run")
+    bench = broken / "spec" / "osc"
+    (bench / "slow" / osc.RAW_NAME).unlink()
+    result = run_plots(broken, tmp_path / "out")
+    assert result.returncode == 1
+    assert "raw file not found" in result.stderr and "slow" in result.stderr
+
+    (bench / "slow").rmdir()
+    (bench / "typ" / osc.RAW_NAME).write_bytes(b"")
     result = run_plots(broken, tmp_path / "out")
     assert result.returncode == 1
     assert "raw file is empty" in result.stderr
 
-    (broken / "spec" / "osc" / "typ" / osc.RAW_NAME).unlink()
+    (bench / "typ" / osc.RAW_NAME).unlink()
+    (bench / "typ").rmdir()
     result = run_plots(broken, tmp_path / "out")
     assert result.returncode == 1
     assert "typ" in result.stderr and osc.RAW_NAME in result.stderr
