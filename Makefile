@@ -11,7 +11,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK  := ihp-sg13g2
 
-.PHONY: all venv model sizing layout layout-png plots typ bench crossings pair_ac_guess flow check test signoff clean rules FORCE
+.PHONY: all venv model sizing layout layout-png plots sweeps typ bench crossings pair_ac_guess flow check test signoff clean rules FORCE
 
 all: venv rtl model sizing layout
 
@@ -74,6 +74,18 @@ pair_ac_guess: venv rtl layout
 # ---- crossing corners and supply ramps, outside CI ---------------------------------
 crossings: venv rtl layout
 	python3 benches/crossings.py
+
+# ---- wake-up sweeps on the model, outside CI ----------------------------------------
+# The model bench runs at each corner and at typ with vdda at both ends; the model
+# then wakes with the sequencer at every dvdd, bias scale and iref of the sweep.
+SWEEPS := build/sweeps
+
+sweeps: venv rtl model layout
+	rm -rf $(SWEEPS)
+	signoff sim $(CONFIG) model --corner typ,slow,fast -j 3 --out $(SWEEPS)/corners
+	signoff sim $(CONFIG) model --corner typ --at vdd=1.08,1.32 -j 2 --out $(SWEEPS)/supply
+	python3 benches/model_sweeps.py $(SWEEPS) doc/model_sweeps_table.rst \
+	    --label "signoff sim of the model bench, commit $$(git rev-parse --short HEAD)"
 
 # ---- stock OpenROAD flow of the sequencer ------------------------------------------
 flow:

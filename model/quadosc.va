@@ -126,8 +126,9 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
         itl1    = tail_ratio * itail1 * bias_scale;
         itl2    = tail_ratio * itail2;
 
-        // OTA pairs steer at most their tail
-        i1 = on * itl1 * tanh(gm1 * bias_scale * (V(p1) - V(n1)) / itl1);
+        // OTA pairs steer at most their tail. Both MCBTAs are the same cell, so
+        // gm1 follows a bias change with MCBTA2's exponent.
+        i1 = on * itl1 * tanh(gm1 * pow(bias_scale, gm2_exp) * (V(p1) - V(n1)) / itl1);
         i2 = on * itl2 * tanh(gm2_now * V(p2) / itl2);
 
         // excess lag of the conveyor and mirrors, z1 and z2 in uA
