@@ -326,15 +326,23 @@ def settled_mean(path, ready_at, name):
 
 
 def envelope_rate(path, low, high):
-    """Growth rate of ln(envelope) where the envelope lies between low and high."""
+    """Growth rate of ln(envelope) where the envelope passes AMP0, and the rate's
+    slope against amplitude there, from a parabola in time over the cycles whose
+    envelope lies between low and high."""
     waves = raw.read(path, ["i(voi)", "i(voq)"])
     envelope = signal.cycle_envelope(waves.time, waves["i(voi)"], waves["i(voq)"])
     middle = 0.5 * (envelope.start + envelope.end)
     keep = (envelope.value > low) & (envelope.value < high) & (middle > 3e-6)
-    if np.count_nonzero(keep) < 3:
-        raise BenchError(f"{path.name}: fewer than three cycles with the envelope between {low:.2g} and {high:.2g} A")
-    slope = np.polyfit(middle[keep], np.log(envelope.value[keep]), 1)[0]
-    return slope, middle[keep], envelope.value[keep]
+    if np.count_nonzero(keep) < 4:
+        raise BenchError(f"{path.name}: fewer than four cycles with the envelope between {low:.2g} and {high:.2g} A")
+    time, value = middle[keep], envelope.value[keep]
+    curve = np.polyfit(time - time[0], np.log(value), 2)
+    order = np.argsort(value)
+    instant = np.interp(AMP0, value[order], time[order]) - time[0]
+    rate = 2 * curve[0] * instant + curve[1]
+    # d rate / d amplitude = (d rate / dt) / (dA / dt)
+    slope = 2 * curve[0] / (rate * AMP0) if abs(rate) > 0 else 0.0
+    return rate, slope
 
 
 def phase_margin(run, name):
@@ -401,7 +409,7 @@ def main():
     # the AGC at its preset, the tail input is then held 5 % above and below it,
     # and the two envelope rates give the plant's gain.
     condition = parameters["ifix2"] + model_trim
-    rates, tails = {}, {}
+    rates, tails, slopes = {}, {}, {}
     for sign, tkick in ((+1, 1.02e-6), (-1, 1.5e-6)):
         tails[sign] = condition * (1 + sign * GROWTH_SPAN)
         name = "model_growth_up" if sign > 0 else "model_growth_down"
@@ -409,11 +417,10 @@ def main():
         card = model_card(parameters, common["vlogic"], extra)
         run.deck(name, "model_growth.sp", dict(common, tkick=tkick, tstop=60e-6, params=card))
         (folder / "model_growth.raw").rename(folder / f"{name}.raw")
-        rates[sign], middle, value = envelope_rate(folder / f"{name}.raw", 0.7 * AMP0, 1.4 * AMP0)
-        if sign > 0:
-            # rate against amplitude over the same cycles: the pairs' own compression
-            local = np.gradient(np.log(value), middle)
-            compress = max(-np.polyfit(value, local, 1)[0], 0.0) if value.size >= 4 else 0.0
+        rates[sign], slopes[sign] = envelope_rate(folder / f"{name}.raw", 0.7 * AMP0, 1.4 * AMP0)
+    # the pairs' own compression, from the run whose rate is read more firmly
+    firm = max(rates, key=lambda sign: abs(rates[sign]))
+    compress = max(-slopes[firm], 0.0)
     growth = (rates[+1] - rates[-1]) / (tails[+1] - tails[-1])
     if growth <= 0:
         raise BenchError(f"model: the envelope does not grow faster with more tail current ({rates})")
