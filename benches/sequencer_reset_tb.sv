@@ -11,7 +11,7 @@ module sequencer_reset_tb;
     localparam int  RUN_CYCLES    = 260;
     localparam int  SEED          = 20260117;
 
-    logic clk = 1'b0;
+    logic clk;
     logic rst;
     logic amp_near;
     logic amp_good;
@@ -38,7 +38,13 @@ module sequencer_reset_tb;
         .timeout  (timeout)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // The clock is unknown when the first reset arrives.
+    initial begin
+        clk = 1'bx;
+        #(PERIOD / 4);
+        clk = 1'b0;
+        forever #(PERIOD / 2) clk = ~clk;
+    end
 
     // ---- checks ------------------------------------------------------------------
     // Each output is tested on its own: $isunknown of a concatenation is not trusted.

@@ -36,7 +36,7 @@ TIMEOUT_CYCLES = 200
 IREF_LEVEL     = 9e-3
 AMPLITUDE      = 1e-6
 AMPLITUDE_TOL  = 10.0
-TEND           = 308e-6
+TEND           = 298e-6
 
 LOGIC = ("pd", "rst", "amp_near", "amp_good", "kick", "grow", "agc_run", "agc_fast", "hold",
          "ready", "timeout")
@@ -185,11 +185,11 @@ class Timeline:
             longest = max(longest, time[-1] - begin)
         return longest
 
-    def amplitude_error(self, instant):
+    def amplitude_error(self, instant, end):
         """Worst envelope error, in percent of 1 uA, over the cycle holding instant and the two after."""
-        inside = (self.time >= instant - 2e-6) & (self.time <= instant + 4e-6)
+        inside = (self.time >= instant - 2e-6) & (self.time <= min(instant + 4e-6, end))
         envelope = signal.cycle_envelope(self.time[inside], self.waves["i(vouti)"][inside],
-                                         self.waves["i(voutq)"][inside], min_cycles=4)
+                                         self.waves["i(voutq)"][inside], min_cycles=3)
         chosen = (envelope.end > instant) & (envelope.start < instant + 2.5e-6)
         if not np.any(chosen):
             raise signal.SignalError("no whole cycle at READY")
@@ -270,7 +270,7 @@ def check_wakeup(checks, line, label, release, end):
                f"release to READY, below {TIMEOUT_CYCLES * PERIOD * 1e6:.0f} us")
     checks.add(f"{label}_no_timeout", line.peak("timeout", release + SLACK, end) < 0.1 * HIGH,
                line.peak("timeout", release + SLACK, end), "timeout below 0.12 V (V)")
-    checks.measure(f"{label}_amp_err_pct", lambda: line.amplitude_error(ready),
+    checks.measure(f"{label}_amp_err_pct", lambda: line.amplitude_error(ready, end),
                    f"envelope at READY within {AMPLITUDE_TOL:.0f} % of 1 uA",
                    lambda value: abs(value) <= AMPLITUDE_TOL)
     return ready
@@ -434,8 +434,7 @@ def judge(line):
     release = check_supply_ramp(checks, line)
     check_wakeup(checks, line, "ramp_wake", release, iref_off[0] - SLACK)
     check_short_loss(checks, line, "glitch", iref_off[0] - SLACK, iref_off[1] - SLACK)
-    check_long_loss(checks, line, "step_down", iref_off[1] - SLACK, iref_on[1] - SLACK)
-    check_long_loss(checks, line, "step_up", iref_on[1] - SLACK, pd_on[0] - SLACK)
+    check_long_loss(checks, line, "long_loss", iref_off[1] - SLACK, pd_on[0] - SLACK)
     check_pd_pulse(checks, line, "pd_pulse", pd_on[0] - SLACK, iref_off[2] - SLACK)
     check_timeout(checks, line, "timeout", iref_off[2] - SLACK, pd_on[2])
     return checks

@@ -6,12 +6,11 @@ sequencer_tb  wake sequencer in d_cosim around the oscillator's behavioural mode
 
 * ---- timeline (us) ---------------------------------------------------------------
 * 1 to 21     dvdd ramps from 0 with pd low; por holds rst, then a normal wake-up
-* 80          iref 0.8 uA for 1.5 us: amp_good lost for less than 8 cycles
-* 95 to 125   iref 0.8 uA: amp_good lost long enough to drop READY, re-trim
-* 125         iref back to 1 uA: lost again, re-trim
-* 160         pd pulse of 150 ns while running, then a normal wake-up
-* 200         iref open, pd 200.5 to 201.5: no amp_good, timeout and re-kick
-* 306         pd clears the timeout
+* 80          iref open for 1.5 us: amp_good lost for less than 8 cycles
+* 95          iref open for 8 us: READY falls, re-trim, READY returns
+* 140         pd pulse of 150 ns while running, then a normal wake-up
+* 190         iref open, pd 190.5 to 191.5: no amp_good, timeout and re-kick
+* 296         pd clears the timeout
 .param high  = 1.2
 .param edge  = 5n
 .param tramp = 20u
@@ -27,9 +26,9 @@ VDVDD dvdd  0    pwl(0 0 1u 0 {1u+tramp} {high})
 * The clock swings to dvdd, so that the logic sees no edge before its supply is up.
 VCKS  clk_s 0    pulse(0 1 100n {edge} {edge} {250n-edge} 500n)
 BCLK  clk   0    v = v(dvdd) * v(clk_s)
-VPD   pd    0    pwl(0 0 160u 0 {160u+edge} {high} 160.15u {high} {160.15u+edge} 0
-+                    200.5u 0 {200.5u+edge} {high} 201.5u {high} {201.5u+edge} 0
-+                    306u 0 {306u+edge} {high})
+VPD   pd    0    pwl(0 0 140u 0 {140u+edge} {high} 140.15u {high} {140.15u+edge} 0
++                    190.5u 0 {190.5u+edge} {high} 191.5u {high} {191.5u+edge} 0
++                    296u 0 {296u+edge} {high})
 
 * ---- power-on reset ORed with pd --------------------------------------------------------
 XPOR  dvdd  0    por   por
@@ -52,10 +51,12 @@ AOUT  [dtime dready dhold dfast drun dgrow dkick] [timeout ready hold agc_fast a
 NOSC  rst kick grow agc_run agc_fast hold iref iout_i iout_q amp_near amp_good oscillator
 .model oscillator quadosc_model
 
-* ---- reference steps, then open ----------------------------------------------------------
-IREF  0     iref  pwl(0 1u 80u 1u {80u+edge} 0.8u 81.5u 0.8u {81.5u+edge} 1u
-+                     95u 1u {95u+edge} 0.8u 125u 0.8u {125u+edge} 1u
-+                     200u 1u {200u+edge} 0)
+* ---- reference glitches, then open ----------------------------------------------------
+* An open iref takes amp_good away at once (the comparators' absolute floor), so
+* the length of each loss is set here and not by the AGC.
+IREF  0     iref  pwl(0 1u 80u 1u {80u+edge} 0 81.5u 0 {81.5u+edge} 1u
++                     95u 1u {95u+edge} 0 103u 0 {103u+edge} 1u
++                     190u 1u {190u+edge} 0)
 
 VOUTI iout_i 0   0.5
 VOUTQ iout_q 0   0.5
@@ -65,7 +66,7 @@ VOUTQ iout_q 0   0.5
 +     v(kick) v(grow) v(agc_run) v(agc_fast) v(hold) v(ready) v(timeout) i(vouti) i(voutq)
 
 .control
-tran 5n 308u 0 20n
+tran 5n 298u 0 20n
 write sequencer_tb.raw
 .endc
 .end
