@@ -33,7 +33,8 @@ GOOD_CYCLES    = 12
 SETTLE_CYCLES  = 8
 LOST_CYCLES    = 8
 TIMEOUT_CYCLES = 200
-IREF_LEVEL     = 9e-3
+IREF_HIGH      = 10.5e-3
+IREF_OPEN      = 5e-3
 AMPLITUDE      = 1e-6
 AMPLITUDE_TOL  = 10.0
 TEND           = 298e-6
@@ -146,7 +147,8 @@ class Timeline:
         self.waves = waves
         self.time = waves.time
         self.edges = {name: signal.edges(self.time, waves[f"v({name})"], HIGH / 2) for name in LOGIC}
-        self.edges["iref"] = signal.edges(self.time, waves["v(iref)"], IREF_LEVEL)
+        self.edges["iref_high"] = signal.edges(self.time, waves["v(iref)"], IREF_HIGH)
+        self.edges["iref_open"] = signal.edges(self.time, waves["v(iref)"], IREF_OPEN)
 
     def rises(self, name, start=0.0, end=np.inf):
         instants = self.edges[name][0]
@@ -244,10 +246,15 @@ def check_wakeup(checks, line, label, release, end):
     counts = (kicks.size, grows.size, grow_off.size, fast_on.size, fast_off.size, ready_on.size)
     checks.add(f"{label}_edge_counts", counts == (1,) * 6, " ".join(str(count) for count in counts),
                "one each of kick, grow on, grow off, agc_fast on, agc_fast off, READY on")
-    if counts != (1,) * 6:
+    # The first of each edge is still timed, so that a failed count comes with figures.
+    if min(counts) == 0:
         return None
 
     kick, ready = kicks[0], ready_on[0]
+    ready_off = line.falls("ready", ready, end)
+    checks.add(f"{label}_ready_held", ready_off.size == 0,
+               (ready_off[0] - ready) * 1e6 if ready_off.size else "held",
+               "READY stays high once risen (us to its first fall)")
     checks.add(f"{label}_kick_cycles", 2 + BIAS_CYCLES < cycles(kick - release) <= 3 + BIAS_CYCLES,
                cycles(kick - release), f"release to kick, {2 + BIAS_CYCLES} to {3 + BIAS_CYCLES} cycles")
     width = line.falls("kick", kick, end)
@@ -423,20 +430,20 @@ def check_supply_ramp(checks, line):
 
 def judge(line):
     checks = Checks()
-    iref_off, iref_on = line.edges["iref"][1], line.edges["iref"][0]
+    glitch, opened, closed = line.rises("iref_high"), line.falls("iref_open"), line.rises("iref_open")
     pd_on = line.rises("pd")
-    if iref_off.size != 3 or iref_on.size != 2 or pd_on.size != 3:
-        raise BenchError(f"stimulus edges missing: iref {iref_off.size} falls and {iref_on.size} rises, "
-                         f"pd {pd_on.size} rises")
+    if glitch.size != 1 or opened.size != 2 or closed.size != 1 or pd_on.size != 3:
+        raise BenchError(f"stimulus edges missing: {glitch.size} iref glitches, {opened.size} opens, "
+                         f"{closed.size} closes, {pd_on.size} pd pulses")
 
     # Each window opens a little before its stimulus edge, which the model may
     # answer within the edge itself.
     release = check_supply_ramp(checks, line)
-    check_wakeup(checks, line, "ramp_wake", release, iref_off[0] - SLACK)
-    check_short_loss(checks, line, "glitch", iref_off[0] - SLACK, iref_off[1] - SLACK)
-    check_long_loss(checks, line, "long_loss", iref_off[1] - SLACK, pd_on[0] - SLACK)
-    check_pd_pulse(checks, line, "pd_pulse", pd_on[0] - SLACK, iref_off[2] - SLACK)
-    check_timeout(checks, line, "timeout", iref_off[2] - SLACK, pd_on[2])
+    check_wakeup(checks, line, "ramp_wake", release, glitch[0] - SLACK)
+    check_short_loss(checks, line, "glitch", glitch[0] - SLACK, opened[0] - SLACK)
+    check_long_loss(checks, line, "long_loss", opened[0] - SLACK, pd_on[0] - SLACK)
+    check_pd_pulse(checks, line, "pd_pulse", pd_on[0] - SLACK, opened[1] - SLACK)
+    check_timeout(checks, line, "timeout", opened[1] - SLACK, pd_on[2])
     return checks
 
 

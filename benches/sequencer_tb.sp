@@ -6,7 +6,7 @@ sequencer_tb  wake sequencer in d_cosim around the oscillator's behavioural mode
 
 * ---- timeline (us) ---------------------------------------------------------------
 * 1 to 21     dvdd ramps from 0 with pd low; por holds rst, then a normal wake-up
-* 80          iref open for 1.5 us: amp_good lost for less than 8 cycles
+* 80          iref 1.1 uA for 1.5 us: amp_good lost for less than 8 cycles
 * 95          iref open for 8 us: READY falls, re-trim, READY returns
 * 140         pd pulse of 150 ns while running, then a normal wake-up
 * 190         iref open, pd 190.5 to 191.5: no amp_good, timeout and re-kick
@@ -51,10 +51,12 @@ AOUT  [dtime dready dhold dfast drun dgrow dkick] [timeout ready hold agc_fast a
 NOSC  rst kick grow agc_run agc_fast hold iref iout_i iout_q amp_near amp_good oscillator
 .model oscillator quadosc_model
 
-* ---- reference glitches, then open ----------------------------------------------------
-* An open iref takes amp_good away at once (the comparators' absolute floor), so
-* the length of each loss is set here and not by the AGC.
-IREF  0     iref  pwl(0 1u 80u 1u {80u+edge} 0 81.5u 0 {81.5u+edge} 1u
+* ---- reference glitch, open iref ----------------------------------------------------------
+* A step of iref moves the comparators' thresholds at once, and an open iref takes
+* amp_good away through their absolute floor, so each loss lasts as long as its
+* stimulus. An open iref also drives the AGC to its limit, so the short loss is a
+* 10 % step, which moves the amplitude little.
+IREF  0     iref  pwl(0 1u 80u 1u {80u+edge} 1.1u 81.5u 1.1u {81.5u+edge} 1u
 +                     95u 1u {95u+edge} 0 103u 0 {103u+edge} 1u
 +                     190u 1u {190u+edge} 0)
 
