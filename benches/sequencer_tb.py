@@ -21,7 +21,6 @@ RTL = [ROOT / "rtl" / "wake_sequencer.sv", ROOT / "rtl" / "sequencer_cosim.sv"]
 RESET_BENCH = ROOT / "benches" / "sequencer_reset_tb.sv"
 DECK = ROOT / "benches" / "sequencer_tb.sp"
 MODEL_SOURCE = ROOT / "model" / "quadosc.va"
-MODEL = ROOT / "build" / "model" / "quadosc.osdi"
 KIT_OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 # ---- sequencer and bench constants ---------------------------------------------
@@ -102,11 +101,22 @@ def reset_test(folder):
     return found
 
 
+def compile_model(folder):
+    """OSDI image of the oscillator model, from the source as it is now."""
+    if not MODEL_SOURCE.is_file():
+        raise BenchError(f"oscillator model {MODEL_SOURCE} not found")
+    image = folder / "quadosc.osdi"
+    image.unlink(missing_ok=True)
+    run_tool([tool("openvaf"), "--target_cpu", "generic", "-o", str(image), str(MODEL_SOURCE)],
+             folder, "openvaf.log")
+    if not image.is_file():
+        raise BenchError("openvaf wrote no model image")
+    return image
+
+
 def simulate(folder, model):
     if not model.is_file():
-        raise BenchError(f"oscillator model {model} not built (make model)")
-    if MODEL_SOURCE.is_file() and model == MODEL and model.stat().st_mtime < MODEL_SOURCE.stat().st_mtime:
-        raise BenchError(f"{model} is older than {MODEL_SOURCE} (make model)")
+        raise BenchError(f"oscillator model {model} not found")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root or not Path(pdk_root, KIT_OSDI).is_dir():
         raise BenchError("PDK_ROOT does not hold the ihp-sg13g2 kit")
@@ -452,7 +462,7 @@ def judge(line):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--model", default=str(MODEL), help="compiled oscillator model")
+    parser.add_argument("--model", help="compiled oscillator model, in place of model/quadosc.va")
     arguments = parser.parse_args()
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -465,7 +475,8 @@ def main():
     try:
         warnings = compile_rtl(folder)
         reset = reset_test(folder)
-        line = Timeline(simulate(folder, Path(arguments.model).resolve()))
+        model = Path(arguments.model).resolve() if arguments.model else compile_model(folder)
+        line = Timeline(simulate(folder, model))
         checks = judge(line)
     except (BenchError, raw.RawFileError, signal.SignalError) as error:
         log.write_text(f"bench failed: {error}\n")
@@ -475,7 +486,7 @@ def main():
     checks.add("icarus_warnings", warnings == 0, warnings, "no warning from iverilog -Wall")
     header = [f"reset test: {reset['checked_samples']} output samples, {reset['ready_cycles']} cycles "
               f"with READY, {reset['timeout_cycles']} with timeout, {reset['unknown_outputs']} unknown",
-              f"model: {Path(arguments.model).resolve()}", ""]
+              f"model: {model}", ""]
     checks.write(log, header)
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"failures = {checks.failures}")
