@@ -53,9 +53,9 @@ NOSC  rst kick grow agc_run agc_fast hold iref iout_i iout_q amp_near amp_good o
 
 * ---- reference glitch, open iref ----------------------------------------------------------
 * A step of iref moves the comparators' thresholds at once, and an open iref takes
-* amp_good away through their absolute floor, so each loss lasts as long as its
-* stimulus. An open iref also drives the AGC to its limit, so the short loss is a
-* 10 % step, which moves the amplitude little.
+* amp_good away through their absolute floor, so each loss starts with its stimulus.
+* An open iref also drives the AGC to its limit and lowers the amplitude, which makes
+* the loss outlast it, so the short loss is a 10 % step instead.
 IREF  0     iref  pwl(0 1u 80u 1u {80u+edge} 1.1u 81.5u 1.1u {81.5u+edge} 1u
 +                     95u 1u {95u+edge} 0 103u 0 {103u+edge} 1u
 +                     190u 1u {190u+edge} 0)
