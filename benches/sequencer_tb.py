@@ -276,9 +276,18 @@ def check_wakeup(checks, line, label, release, end):
     checks.add(f"{label}_order", in_order,
                " < ".join(f"{instant * 1e6:.3f}" for instant in (kick, grow_off[0], fast_off[0], ready)),
                "kick with grow, grow off at agc_fast on, agc_fast off, READY (us)")
+    # SETTLE ends after SETTLE_CYCLES consecutive cycles of amp_good through the
+    # two-flop synchroniser, so a loss inside it starts the count again.
     settle = cycles(ready - fast_off[0])
-    checks.add(f"{label}_settle_cycles", SETTLE_CYCLES - 1 < settle < SETTLE_CYCLES + SLACK / PERIOD,
-               settle, f"agc_fast off to READY, {SETTLE_CYCLES} cycles")
+    lost = line.falls("amp_good", fast_off[0] - 2 * PERIOD, ready).size > 0
+    held = all(line.high("amp_good", ready - k * PERIOD) for k in range(2, SETTLE_CYCLES + 2))
+    if lost:
+        passed, expected = settle > SETTLE_CYCLES - 1 and held, \
+            f"agc_fast off to READY above {SETTLE_CYCLES} cycles, amp_good held the {SETTLE_CYCLES} before"
+    else:
+        passed, expected = SETTLE_CYCLES - 1 < settle < SETTLE_CYCLES + SLACK / PERIOD, \
+            f"agc_fast off to READY, {SETTLE_CYCLES} cycles"
+    checks.add(f"{label}_settle_cycles", passed, settle, expected)
     checks.add(f"{label}_agc_run", line.high("agc_run", ready + PERIOD) and not line.high("hold", ready),
                f"agc_run {line.level('agc_run', ready + PERIOD):.3g} V, hold {line.level('hold', ready):.3g} V",
                "agc_run high and hold low with READY")

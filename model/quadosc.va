@@ -16,8 +16,8 @@
 // quadosc_model  oscillator, detector, comparators, AGC and bias
 // ==============================================================================
 // The defaults are the typ corner as the model bench extracted it (signoff sim
-// of the model bench at typ, commit fd565a4); the bench passes every corner's
-// own values on the model card.
+// of the model bench at typ, AGC without its drawn ripple capacitor); the bench
+// passes each corner's own values on the model card.
 module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good);
     inout pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
     electrical pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
@@ -83,7 +83,7 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     parameter real    goa        = 1.479e-10  from [0:inf);  // OTA output
     parameter real    rz         = 2.026e+06  from (0:inf);  // zero resistor
     parameter real    ci         = 4.349e-12  from (0:inf);  // integrating capacitor
-    parameter real    cp         = 3.29e-13   from (0:inf);  // ripple capacitor
+    parameter real    cp         = 1.457e-13  from (0:inf);  // ripple capacitor
     parameter real    gt         = 2.907e-06  from (0:inf);  // V-to-I slope at the preset
     parameter real    itrim_pre  = 4.862e-07  from (0:inf);  // trim at the preset
     parameter real    itrim_max  = 1.62e-06   from (0:inf);  // trim range
@@ -212,9 +212,9 @@ module quadosc_agc_loop(trim_in, trim_out, amp_out);
     electrical amp, vdet, vc, cap;
 
     parameter real    amp0       = 1.0e-6;
-    parameter real    growth     = 1.399e+12;             // 1/s of envelope per A of tail input
-    parameter real    compress   = 1.651e+11;             // 1/s per A of amplitude above amp0
-    parameter real    itrim0     = 5.821e-07;             // trim at the oscillation condition
+    parameter real    growth     = 1.872e+12;             // 1/s of envelope per A of tail input
+    parameter real    compress   = 1.214e+11;             // 1/s per A of amplitude above amp0
+    parameter real    itrim0     = 5.331e-07;             // trim at the oscillation condition
     parameter real    vdet0      = 0.2515;
     parameter real    kdet       = 2.53e+05;
     parameter real    tdet       = 8.838e-08;
@@ -224,7 +224,7 @@ module quadosc_agc_loop(trim_in, trim_out, amp_out);
     parameter real    goa        = 1.479e-10;
     parameter real    rz         = 2.026e+06;
     parameter real    ci         = 4.349e-12;
-    parameter real    cp         = 3.29e-13;
+    parameter real    cp         = 1.457e-13;
     parameter real    gt         = 2.907e-06;
     parameter real    itrim_pre  = 4.862e-07;
     parameter real    itrim_max  = 1.62e-06;

@@ -105,10 +105,10 @@ XMsp     vc      sp       vdd   vdd sg13_lv_pmos w=1u l=3u
 XMspo    sp      pdb      vdd   vdd sg13_lv_pmos w=0.3u l=0.5u
 
 * ------------------------------------------------------------------------------
-* integrator on vpre: C with the series zero, ripple pole
+* integrator on vpre: C with the series zero
 * ------------------------------------------------------------------------------
-* Both capacitors are returned to vpre, so the preset and power-down switches
-* only short them and the preset level needs no charging current.
+* Ci is returned to vpre, so the preset and power-down switches only short it
+* and the preset level needs no charging current.
 XRz1     vc      rz1      vss   rppd w=0.5u l=700u                  $ Rz 2.2 MOhm in six
 XRz2     rz1     rz2      vss   rppd w=0.5u l=700u
 XRz3     rz2     rz3      vss   rppd w=0.5u l=700u
@@ -116,7 +116,10 @@ XRz4     rz3     rz4      vss   rppd w=0.5u l=700u
 XRz5     rz4     rz5      vss   rppd w=0.5u l=700u
 XRz6     rz5     cap      vss   rppd w=0.5u l=700u
 XCi      cap     vpre     cap_cmim w=52u l=52u                         $ 4 pF: zero near 19 kHz, integrator mode about 10 us
-XCp      vc      vpre     cap_cmim w=11u l=11u                         $ 0.18 pF: ripple pole near 400 kHz
+
+* The ripple pole is left to the 0.15 pF that vc carries of its own, near 520 kHz
+* with Rz. With a drawn 0.18 pF on top it sat near 240 kHz, where it took 43 degrees
+* from the fast loop's margin on the model.
 
 * preset: vc and cap to vpre while agc_run is low or pd is high
 XMtv1    vc      preset   vpre  vss sg13_lv_nmos w=1u l=0.5u

@@ -22,3 +22,13 @@ transistor circuit, or SETTLE is made longer than the comparator filter's delay
 plus the step's fall. In a scratch run of the same bench with SETTLE_CYCLES = 16,
 READY rose once, 37.7 us after release (the bench's own 8-cycle settle check
 failed, as it follows the RTL).
+
+Fixed by the AGC change of the note AGC phase margin at the fast speed: without the
+drawn ripple capacitor the fast loop is better damped and READY rises once on the
+model, 33.7 us after the release that ends the supply ramp (signoff sim of the
+sequencer bench with the model's defaults from the model bench at typ). amp_good
+still falls once inside SETTLE there, and the count starts again, so READY comes
+34 cycles after agc_fast falls instead of 8. The bench's settle check first asked
+for exactly 8 cycles, which is what the sequencer does only while amp_good is held;
+it now asks for 8 cycles when amp_good is held through SETTLE, and otherwise for more
+than 8 with amp_good held over the 8 cycles that the synchroniser passed before READY.
