@@ -78,12 +78,13 @@ crossings: venv rtl layout
 # ---- wake-up sweeps on the model, outside CI ----------------------------------------
 # The model bench runs at each corner and at typ with vdda at both ends; the model
 # then wakes with the sequencer at every dvdd, bias scale and iref of the sweep.
+# A row that the model bench misses at one of these points is recorded, not fatal.
 SWEEPS := build/sweeps
 
 sweeps: venv rtl model layout
 	rm -rf $(SWEEPS)
-	signoff sim $(CONFIG) model --corner typ,slow,fast -j 3 --out $(SWEEPS)/corners
-	signoff sim $(CONFIG) model --corner typ --at vdd=1.08,1.32 -j 2 --out $(SWEEPS)/supply
+	-signoff sim $(CONFIG) model --corner typ,slow,fast -j 3 --out $(SWEEPS)/corners
+	-signoff sim $(CONFIG) model --corner typ --at vdd=1.08,1.32 -j 2 --out $(SWEEPS)/supply
 	python3 benches/model_sweeps.py $(SWEEPS) doc/model_sweeps_table.rst \
 	    --label "signoff sim of the model bench, commit $$(git rev-parse --short HEAD)"
 

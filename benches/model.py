@@ -330,7 +330,11 @@ def envelope_rate(path, low, high):
     slope against amplitude there, from a parabola in time over the cycles whose
     envelope lies between low and high."""
     waves = raw.read(path, ["i(voi)", "i(voq)"])
-    envelope = signal.cycle_envelope(waves.time, waves["i(voi)"], waves["i(voq)"])
+    # The crossings' hysteresis scales with the largest swing in the record, so a
+    # decaying run is read from its last swing above the window on.
+    above = np.flatnonzero(np.abs(waves["i(voi)"]) > 1.5 * high)
+    keep = slice(above[-1] if above.size else 0, None)
+    envelope = signal.cycle_envelope(waves.time[keep], waves["i(voi)"][keep], waves["i(voq)"][keep])
     middle = 0.5 * (envelope.start + envelope.end)
     keep = (envelope.value > low) & (envelope.value < high) & (middle > 3e-6)
     if np.count_nonzero(keep) < 4:

@@ -57,14 +57,21 @@ def wake_run(work, name, parameters, dvdd, bias, iref):
     time = waves.time
     ready = waves["v(ready)"] > 0.5 * dvdd
     timeout = bool(np.any(waves["v(timeout)"] > 0.5 * dvdd))
-    envelope = signal.cycle_envelope(time, waves["i(voi)"], waves["i(voq)"])
-    final = float(np.mean(envelope.value[envelope.start > STOP - 10e-6]))
+    # Each envelope is read over a short window: the crossings' hysteresis scales
+    # with the largest swing in the window, and the kick's swing is four times
+    # the settled one.
+    def envelope(start, end):
+        keep = (time >= start) & (time <= end)
+        return signal.cycle_envelope(time[keep], waves["i(voi)"][keep], waves["i(voq)"][keep])
+
+    final = float(np.mean(envelope(STOP - 10e-6, STOP).value))
     if not np.any(ready):
         return {"wake_us": None, "amp_err_pct": None, "final_ua": final * 1e6, "timeout": timeout}
     ready_at = time[np.argmax(ready)]
-    # amplitude of the cycles that end within 1 us after READY
-    near = (envelope.end >= ready_at) & (envelope.end <= ready_at + 1e-6)
-    at_ready = float(np.mean(envelope.value[near])) if np.any(near) else float("nan")
+    # amplitude of the first cycle that ends after READY
+    cycles = envelope(ready_at - 3e-6, ready_at + 3e-6)
+    after = np.flatnonzero(cycles.end >= ready_at)
+    at_ready = float(cycles.value[after[0]]) if after.size else float("nan")
     return {"wake_us": (ready_at - RELEASE) * 1e6, "amp_err_pct": 100 * (at_ready - final) / final,
             "final_ua": final * 1e6, "timeout": timeout}
 
@@ -74,6 +81,8 @@ def verdict(row):
         return "run failed"
     if row["wake_us"] is None:
         return "no READY"
+    if not (np.isfinite(row["amp_err_pct"]) and np.isfinite(row["final_ua"])):
+        return "amplitude not measured"
     misses = []
     if row["wake_us"] > WAKE_LIMIT:
         misses.append("late")

@@ -3,6 +3,7 @@
 # ==============================================================================
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -44,7 +45,7 @@ def values_of(run):
     values = defaultdict(lambda: defaultdict(list))
     with open(path) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].split("_")[0]
+            corner = re.split(r"[ ,_]", record["where"])[0]
             values[record["row"]][corner].append(float(record["value"]))
     return values
 

@@ -60,8 +60,11 @@ in signoff/pending.
        AGC's transconductance follows the constant-gm bias, like the plant. The
        plant turned out to leak (an envelope time constant near 8 us), so the
        normal crossover was raised from the plan's 35 to 55 kHz to 75 to 93 kHz
-       by the agc bench's estimate, with the zero at a fifth of it.
-     - row agc_step at every corner; row agc_pm (model, pending)
+       by the agc bench's estimate, with the zero at a fifth of it. The model
+       then showed the fast speed short of margin (41.7 degrees at typ) with the
+       ripple pole at its crossover, so the drawn ripple capacitor was removed
+       (the note on the AGC phase margin at the fast speed).
+     - row agc_step at every corner; row agc_pm (model) at both speeds
    * - 7
      - serious
      - Controls crossing from dvdd to vdda without a shifter. Every control
@@ -192,9 +195,12 @@ findings. The table gives each with what was done and the run that covers it.
    * - 18
      - serious
      - A model frequency compared with a core without the AGC compares the
-       parameters with themselves. The model is later work and its rows stand
-       on the pending list.
-     - rows model_freq, agc_pm (pending)
+       parameters with themselves. The model bench takes its transistor
+       frequency from quadosc whole, from a release to 12 us past READY, and
+       the model's own AGC sets its loop gain. The circuit fault that moves a
+       model figure shortens the AGC's zero resistor, which moves agc_pm and
+       leaves the frequency alone.
+     - rows model_freq, agc_pm; the fault agc_zero_short
    * - 19
      - serious
      - CI's CPU time grows past its budget with the stage 2 benches. The
