@@ -387,7 +387,6 @@ def main():
     (folder / "quadosc_top.spice").write_text(top)
 
     base = {"header": header, "netlist": netlist, "vdd": vdd, "dvdd": dvdd}
-    report = []
 
     # ---- block benches at this corner ----------------------------------------------
     # The core is measured at the AGC's preset trim, the detector at the core's
