@@ -75,7 +75,18 @@ The sequencer's testbench passes its 42 checks and its reset test finds no unkno
 output; the routed sequencer has no violation and its worst slack is 0.118 ns (hold
 at fast). osc_core's own configuration passes DRC, LVS and core_quad (-1.32, -0.09,
 -2.53 degrees). The run took 12 min 26 s of wall time and 67.8 CPU-minutes of user
-time for the two configurations. CI_SUMMARY
+time for the two configurations.
+
+CI (`.ci/run` on a clean clone of commit a8794f5 with an empty HOME, alone on this
+machine) exited 0 in 844 s of wall time and 74.9 CPU-minutes of user time on 8
+cores, within the 30 minutes and 80 CPU-minutes that CI aims at. It ended SIGNOFF
+PASS on osc_core and SIGNOFF OPEN on quadosc, every failed item being on the pending
+list, and its figures equal the datasheet run's (agc_pm at fast differs in the
+fifth digit). The osc bench takes about 8.7 CPU-minutes a corner, ready_mm about
+2.2 a sample and the model bench about 2 a corner, which its fault runs again;
+on a machine half as fast every bench stays inside its time-out by a factor of
+about 2. Commits after a8794f5 change documents, the pending list, the flow bench's
+time-out and one unused line of the model bench.
 
 ## 4 Use
 
