@@ -19,7 +19,8 @@ READY rise, fall 4 us later and rise again (the note READY falls again after the
 speed change on the oscillator model).
 
 Attempt 1 cut the fast copy legs from sixteen fingers to eight. The model bench gave
-52.8, 61.5 and 56.3 degrees and READY rose once on the model, but the osc bench at
+52.8, 61.5 and 56.3 degrees and READY rose once on the model (signoff sim of the
+model bench with the change, not committed), but the osc bench at
 slow then took 42.5 to 44.6 us to READY, 6.5 us more than before, and its first
 release left too few cycles before the next pd pulse to judge the amplitude after
 READY (signoff sim of the osc bench with the change, not committed).
@@ -29,6 +30,7 @@ drawn ripple capacitor, so the ripple pole moves to about 520 kHz on the node's 
 capacitance. The model bench gives 54.7, 63.7 and 58.9 degrees at the fast speed and
 70 to 85 degrees at the normal speed, and the transistor run inside it reaches READY
 20.1, 38.1 and 22.6 us after release at typ, slow and fast (signoff sim of the model
-bench with the change). The agc bench's ripple on the trim current at 4 MHz rose from
-2.54 to 2.85 nA peak to peak at typ (4.03 nA at fast), about 0.3 % of the tail, and
-READY rises once on the model.
+bench on the design of commit 1d6b74e; its sign-off run gave the same figures). The
+agc bench's ripple on the trim current at 4 MHz rose from 2.54 to 2.85 nA peak to
+peak at typ (4.03 nA at fast), about 0.3 % of the tail (signoff sim of the agc bench
+on the designs of commits 9a43cb0 and 1d6b74e), and READY rises once on the model.

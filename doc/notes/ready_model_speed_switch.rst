@@ -25,8 +25,8 @@ failed, as it follows the RTL).
 
 Fixed by the AGC change of the note AGC phase margin at the fast speed: without the
 drawn ripple capacitor the fast loop is better damped and READY rises once on the
-model, 33.7 us after the release that ends the supply ramp (signoff sim of the
-sequencer bench with the model's defaults from the model bench at typ). amp_good
+model, 33.7 us after the release that ends the supply ramp (sequencer_tb in the
+sign-off run of commit 1d6b74e, model defaults from the model bench at typ). amp_good
 still falls once inside SETTLE there, and the count starts again, so READY comes
 34 cycles after agc_fast falls instead of 8. The bench's settle check first asked
 for exactly 8 cycles, which is what the sequencer does only while amp_good is held;
