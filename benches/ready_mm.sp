@@ -79,6 +79,10 @@ let peak_q_ua = iout_q_max * 1e6
 if -iout_q_min > iout_q_max
   let peak_q_ua = -iout_q_min * 1e6
 end
+let wake_peak_ua = peak_i_ua
+if peak_q_ua > peak_i_ua
+  let wake_peak_ua = peak_q_ua
+end
 let t0 = ready_at + 5e-6
 let t1 = ready_at + 8e-6
 meas tran iout_i_pp pp i(vouti) from=$&t0 to=$&t1
@@ -91,6 +95,6 @@ let amp_err_pct = err_i
 if err_q > err_i
   let amp_err_pct = err_q
 end
-print wake_us peak_i_ua peak_q_ua amp_i_ua amp_q_ua amp_err_pct
+print wake_us peak_i_ua peak_q_ua wake_peak_ua amp_i_ua amp_q_ua amp_err_pct
 .endc
 .end

@@ -32,8 +32,11 @@ FASTEST_WAKE   = 6e-6
 # after the nominal step is taken as long enough when it falls short by this much.
 STEP_SLACK     = 0.5e-6
 
-SETTLED_FIGURES = (("amp_ua", 2), ("freq_mhz", 1), ("quad_err_deg", 1), ("thd_pct", 2),
-                   ("idd_ua", 1))
+SETTLED_FIGURES = (("amp_ua", 2), ("iq_imbalance_pct", 1), ("freq_mhz", 1),
+                   ("quad_err_deg", 1), ("thd_pct", 2), ("idd_ua", 1))
+
+# harmonics named in the notes of the settled window
+NOTED_HARMONICS = (2, 3)
 
 
 class MeasureError(Exception):
@@ -128,6 +131,19 @@ def find_releases(time, threshold, ready, pd_rise, pd_fall, ready_rise):
     return found
 
 
+def wake_peaks(waves, releases, report):
+    """Largest output current, I or Q, from each timed release to its READY."""
+    for release in releases:
+        if release.ready_at_release or release.ready is None:
+            continue
+        time, traces = _window(waves, release.instant, release.ready)
+        peaks = {name: float(np.max(np.abs(traces[name]))) for name in ("i(vouti)", "i(voutq)")}
+        worst = max(peaks, key=peaks.get)
+        report.note(f"release at {_us(release.instant)}: largest output before READY on "
+                    f"{worst}")
+        report.figure("wake_peak_ua", peaks[worst] * 1e6)
+
+
 def wake_figures(releases, report):
     for release in releases:
         if release.ready_at_release:
@@ -193,13 +209,34 @@ def settled_figures(waves, window, report):
         crossings = signal.whole_cycles(time, wave_i, MIN_CYCLES)
         return signal.mean_between(time, supply, crossings[0], crossings[-1]) * 1e6
 
+    def imbalance():
+        amp_i = signal.amplitude(time, wave_i, MIN_CYCLES)
+        amp_q = signal.amplitude(time, wave_q, MIN_CYCLES)
+        return abs(amp_i - amp_q) / (0.5 * (amp_i + amp_q)) * 100
+
+    def note_harmonics(label, wave):
+        try:
+            found = signal.spectrum(time, wave, MIN_CYCLES)
+        except signal.SignalError as error:
+            report.note(f"harmonics of {label} not measured: {error}")
+            return
+        fundamental = found.harmonic(1)
+        parts = [f"H{order} {100 * np.sqrt(found.harmonic(order) / fundamental):.3f} %"
+                 for order in NOTED_HARMONICS]
+        crossings = signal.whole_cycles(time, wave, MIN_CYCLES)
+        mean = signal.mean_between(time, wave, crossings[0], crossings[-1])
+        report.note(f"{label} harmonics {', '.join(parts)}, mean {mean * 1e6:+.4f} uA")
+
     attempt("amp_ua", lambda: signal.amplitude(time, wave_i, MIN_CYCLES) * 1e6)
     attempt("amp_ua", lambda: signal.amplitude(time, wave_q, MIN_CYCLES) * 1e6)
+    attempt("iq_imbalance_pct", imbalance)
     attempt("freq_mhz", lambda: signal.frequency(time, wave_i, MIN_CYCLES) / 1e6)
     attempt("quad_err_deg", lambda: signal.quadrature_error(time, wave_i, wave_q, MIN_CYCLES))
     attempt("thd_pct", lambda: signal.thd(time, wave_i, MIN_CYCLES))
     attempt("thd_pct", lambda: signal.thd(time, wave_q, MIN_CYCLES))
     attempt("idd_ua", supply_mean)
+    note_harmonics("iout_i", wave_i)
+    note_harmonics("iout_q", wave_q)
 
 
 def envelope_level(waves, start, end):
@@ -299,6 +336,7 @@ def analyse(waves):
     step = find_step(time, waves["i(vmeter_iref)"], report)
     releases = find_releases(time, threshold, waves["v(ready)"], pd_rise, pd_fall, ready_rise)
     wake_figures(releases, report)
+    wake_peaks(waves, releases, report)
 
     window = settled_window(time, step, report)
     settled_figures(waves, window, report)

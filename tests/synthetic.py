@@ -138,9 +138,20 @@ def expected_osc():
     thd_q = 100 * np.sqrt(sum(size ** 2 for _, size, _ in HARMONICS_Q))
     share = -0.02
     amps = [1e6 * AMPLITUDE * (1 + share) * gain_i, 1e6 * AMPLITUDE * (1 - share) * gain_q]
+
+    # before each READY the envelope has reached 1; I is the larger share before
+    # the pulses at 60 us and Q the larger after them
+    phase = np.linspace(0, 2 * np.pi, 200001)
+    crest_i = np.max(np.abs(np.sin(phase) + sum(size * np.sin(order * phase + offset)
+                                                for order, size, offset in HARMONICS_I)))
+    crest_q = np.max(np.abs(np.sin(phase) + sum(size * np.sin(order * phase + offset)
+                                                for order, size, offset in HARMONICS_Q)))
+    peaks = [1e6 * AMPLITUDE * 1.03 * crest_i, 1e6 * AMPLITUDE * 1.02 * crest_q]
     return {
         "wake_us":           [25.0, 22.0],
         "amp_ua":            amps,
+        "iq_imbalance_pct":  [abs(amps[0] - amps[1]) / (0.5 * (amps[0] + amps[1])) * 100],
+        "wake_peak_ua":      peaks,
         "freq_mhz":          [FREQUENCY / 1e6],
         "quad_err_deg":      [QUAD_ERROR],
         "thd_pct":           [thd_i, thd_q],

@@ -21,6 +21,8 @@ FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 TOLERANCE = {
     "wake_us":           dict(abs=0.01),
     "amp_ua":            dict(rel=1e-3),
+    "iq_imbalance_pct":  dict(abs=0.02),
+    "wake_peak_ua":      dict(rel=1e-3),
     "freq_mhz":          dict(rel=1e-5),
     "quad_err_deg":      dict(abs=0.02),
     "thd_pct":           dict(rel=0.05),
@@ -86,6 +88,31 @@ def test_amplitudes_keep_their_order(full_run):
     assert amp_q > amp_i
 
 
+def test_wake_peak_names_the_larger_output(full_run):
+    result, _ = full_run
+    lines = [line for line in result.stdout.splitlines() if "largest output before READY" in line]
+    assert [line.split()[-1] for line in lines] == ["i(vouti)", "i(voutq)"]
+
+
+def test_wake_peak_finds_a_spike_on_either_output(tmp_path):
+    time, traces = synthetic.osc_traces()
+    for name in ("i(vouti)", "i(voutq)"):
+        spiked = {key: wave.copy() for key, wave in traces.items()}
+        spike = (time > 10e-6) & (time < 10.2e-6)
+        spiked[name][spike] = -3.3e-6
+        _, figures = run_osc(write_osc(tmp_path, time, spiked))
+        assert figures["wake_peak_ua"][0] == pytest.approx(3.3, rel=1e-6), name
+        assert figures["wake_peak_ua"][1] < 1.1, name
+
+
+def test_harmonics_are_noted(full_run):
+    result, _ = full_run
+    line = next(line for line in result.stdout.splitlines() if "iout_q harmonics" in line)
+    h2, h3 = (float(value) for value in re.findall(r"H[23] ([0-9.]+) %", line))
+    assert h2 < 0.05
+    assert h3 == pytest.approx(2.0, rel=0.05)
+
+
 def test_largest_distance_first_and_last(full_run):
     result, figures = full_run
     assert figures["ready_amp_err_pct"][0] == pytest.approx(6.0, abs=0.05)
@@ -145,7 +172,7 @@ def test_failed_window_leaves_no_old_value(tmp_path):
     traces["i(voutq)"][window] = 0.0
     result, figures = run_osc(write_osc(tmp_path, time, traces))
     assert result.returncode == 0
-    for name in ("amp_ua", "freq_mhz", "quad_err_deg", "thd_pct", "idd_ua"):
+    for name in ("amp_ua", "iq_imbalance_pct", "freq_mhz", "quad_err_deg", "thd_pct", "idd_ua"):
         values = figures[name]
         assert values and all(math.isnan(value) for value in values), name
     assert math.isnan(figures["step_residual_pct"][0])
@@ -262,6 +289,8 @@ def test_ngspice_raw_end_to_end(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["wake_us"] == [pytest.approx(18.0, abs=0.01)]
     assert figures["amp_ua"] == [pytest.approx(1.1, rel=1e-3), pytest.approx(0.9, rel=1e-3)]
+    assert figures["iq_imbalance_pct"] == [pytest.approx(20.0, abs=0.05)]
+    assert figures["wake_peak_ua"] == [pytest.approx(1.1, rel=1e-3)]
     assert figures["freq_mhz"] == [pytest.approx(1.05, rel=1e-5)]
     assert figures["quad_err_deg"] == [pytest.approx(2.0, abs=0.02)]
     assert figures["idd_ua"] == [pytest.approx(40.0, rel=1e-3)]
