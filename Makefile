@@ -57,10 +57,12 @@ plots: venv
 	python3 doc/plots.py $(RUN) doc/plots
 
 # ---- whole circuit at one corner ------------------------------------------------
-typ: venv rtl
+# A bench that holds osc_core simulates its extracted layout, and the top level
+# loads the sequencer's Icarus image.
+typ: venv rtl layout
 	signoff sim $(CONFIG) osc --corner typ
 
-bench: venv rtl
+bench: venv rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- LU.b and wide-metal spacing of the drawn core ---------------------------------

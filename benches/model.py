@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
@@ -15,10 +14,9 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from meas import raw, signal  # noqa: E402
+import tools  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
-MODEL_SOURCE = ROOT / "model" / "quadosc.va"
-RTL = [ROOT / "rtl" / "wake_sequencer.sv", ROOT / "rtl" / "sequencer_cosim.sv"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 AMP0 = 1.0e-6          # output amplitude of the detector's reference point
@@ -28,25 +26,19 @@ GROWTH_SPAN = 0.05     # tail input about the condition, for the envelope plant
 SETTLE = 12e-6         # RUN time kept after READY
 TRAN_STOP = 90e-6      # transistor run, if READY never rises
 MODEL_STOP = 100e-6
+TOOL_MINUTES = 30
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
-class BenchError(Exception):
+class BenchError(tools.ToolError):
     pass
 
 
-# ---- running tools -------------------------------------------------------------
+# ---- running decks -------------------------------------------------------------
 
 class Run:
     def __init__(self, folder):
         self.folder = folder
-
-    def tool(self, name, command, log):
-        with open(self.folder / log, "w") as handle:
-            result = subprocess.run(command, cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    text=True, timeout=1800)
-        if result.returncode != 0:
-            raise BenchError(f"{name} exited with {result.returncode}, see {log}")
 
     def deck(self, name, template, values, wanted=()):
         text = Template((DECKS / template).read_text()).safe_substitute(values)
@@ -55,12 +47,10 @@ class Run:
         deck = self.folder / f"{name}.sp"
         deck.write_text(text)
         log = f"{name}.log"
-        self.tool(f"ngspice ({name})", ["ngspice", "-b", deck.name], log)
+        text = tools.run(["ngspice", "-b", deck.name], self.folder / log, TOOL_MINUTES, cwd=self.folder,
+                         scan=True)
         printed = {}
-        for line in (self.folder / log).read_text(errors="replace").splitlines():
-            if (re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
-                    or "unrecognized parameter" in line):
-                raise BenchError(f"{name}: {line.strip()}")
+        for line in text.splitlines():
             match = VALUE.match(line)
             if match:
                 printed[match.group(1).lower()] = float(match.group(2))
@@ -378,10 +368,9 @@ def main():
     run = Run(folder)
 
     # model and sequencer images of this tree
-    run.tool("openvaf", ["openvaf", "--target_cpu", "generic", "-o", str(folder / "quadosc.osdi"),
-                         str(MODEL_SOURCE)], "openvaf.log")
-    run.tool("iverilog", ["iverilog", "-g2012", "-Wall", "-s", "sequencer_cosim", "-o",
-                          str(folder / "sequencer.vvp")] + [str(path) for path in RTL], "iverilog.log")
+    tools.compile_model(folder, TOOL_MINUTES)
+    tools.compile_rtl(folder / "sequencer.vvp", "sequencer_cosim", tools.RTL, folder / "iverilog.log",
+                      TOOL_MINUTES)
     top = (ROOT / "spice" / "quadosc.spice").read_text().replace("$ROOT/build/rtl/sequencer.vvp",
                                                                   str(folder / "sequencer.vvp"))
     (folder / "quadosc_top.spice").write_text(top)
@@ -473,6 +462,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, raw.RawFileError, signal.SignalError, KeyError, subprocess.TimeoutExpired) as error:
+    except (tools.ToolError, raw.RawFileError, signal.SignalError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

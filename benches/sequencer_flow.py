@@ -7,8 +7,9 @@ import math
 import os
 import pathlib
 import shutil
-import subprocess
 import sys
+
+import tools
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -42,22 +43,8 @@ FINISH_COUNTS = [
 ]
 
 
-class FlowFailure(Exception):
+class FlowFailure(tools.ToolError):
     pass
-
-
-def run_logged(command, log, minutes, env=None):
-    """Run a tool with all its output in a file, so that none of it reaches signoff."""
-    with open(log, "w") as handle:
-        try:
-            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=env, timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            raise FlowFailure(f"{command[0]} ran past {minutes} minutes, see {log}")
-        except OSError as failure:
-            raise FlowFailure(f"{command[0]} could not start ({failure})")
-    if done.returncode != 0:
-        raise FlowFailure(f"{command[0]} exited with {done.returncode}, see {log}")
 
 
 def read_json(path):
@@ -90,7 +77,7 @@ def run_flow(work):
         shutil.rmtree(work / folder, ignore_errors=True)
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                "NUM_CORES=2", "finish", "metadata-generate"]
-    run_logged(command, work / "flow.log", FLOW_MINUTES, flow_environment())
+    tools.run(command, work / "flow.log", FLOW_MINUTES, env=flow_environment())
 
 
 def corner_slack(work, results, corner):
@@ -106,7 +93,7 @@ def corner_slack(work, results, corner):
         if not pathlib.Path(env[name]).is_file():
             raise FlowFailure(f"{env[name]} is missing")
     command = ["openroad", "-exit", "-no_init", "-no_splash", str(CORNER_SCRIPT)]
-    run_logged(command, work / f"sta_{corner}.log", STA_MINUTES, env)
+    tools.run(command, work / f"sta_{corner}.log", STA_MINUTES, env=env)
 
     if not result.is_file():
         raise FlowFailure(f"{result} was not written")
@@ -192,6 +179,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except FlowFailure as failure:
+    except tools.ToolError as failure:
         print(f"sequencer_flow: {failure}", file=sys.stderr)
         sys.exit(1)

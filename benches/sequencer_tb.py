@@ -5,8 +5,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,11 +14,10 @@ ROOT = Path(os.path.abspath(__file__)).parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import raw, signal  # noqa: E402
+import tools  # noqa: E402
 
-RTL = [ROOT / "rtl" / "wake_sequencer.sv", ROOT / "rtl" / "sequencer_cosim.sv"]
 RESET_BENCH = ROOT / "benches" / "sequencer_reset_tb.sv"
 DECK = ROOT / "benches" / "sequencer_tb.sp"
-MODEL_SOURCE = ROOT / "model" / "quadosc.va"
 KIT_OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 # ---- sequencer and bench constants ---------------------------------------------
@@ -37,59 +34,32 @@ IREF_OPEN      = 5e-3
 AMPLITUDE      = 1e-6
 AMPLITUDE_TOL  = 10.0
 TEND           = 298e-6
+TOOL_MINUTES   = 10
 
 LOGIC = ("pd", "rst", "amp_near", "amp_good", "kick", "grow", "agc_run", "agc_fast", "hold",
          "ready", "timeout")
 OUTPUTS = ("kick", "grow", "agc_run", "agc_fast", "hold", "ready", "timeout")
 TRACES = ["v(dvdd)", "v(iref)", "i(vouti)", "i(voutq)"] + [f"v({name})" for name in LOGIC]
 
-# ngspice lines that void a run although it exits 0
-BAD_LOG = re.compile(r"(?i)^\s*error|error:|timestep too small|aborted|mismatched xspice|"
-                     r"no such command|unable to open|undefined parameter|unknown model|"
-                     r"could not find|cannot load")
 
-
-class BenchError(Exception):
+class BenchError(tools.ToolError):
     """A tool failed or a waveform is missing, so no figure can be given."""
 
 
 # ---- tools -----------------------------------------------------------------------
 
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise BenchError(f"{name} is not on the path")
-    return path
-
-
-def run_tool(command, folder, log_name, environment=None, timeout=600):
-    log = folder / log_name
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired as expired:
-        raise BenchError(f"{Path(command[0]).name} timed out after {timeout} s") from expired
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{Path(command[0]).name} exited {result.returncode}, see {log}")
-    return result.stdout + result.stderr
-
-
 def compile_rtl(folder):
     """Icarus images of the cosim wrapper and of the reset test, from the RTL as it is now."""
-    iverilog = tool("iverilog")
-    text = run_tool([iverilog, "-g2012", "-Wall", "-s", "sequencer_cosim", "-o",
-                     str(folder / "sequencer.vvp")] + [str(path) for path in RTL],
-                    folder, "iverilog_cosim.log")
-    text += run_tool([iverilog, "-g2012", "-Wall", "-s", "sequencer_reset_tb", "-o",
-                      str(folder / "sequencer_reset.vvp"), str(RTL[0]), str(RESET_BENCH)],
-                     folder, "iverilog_reset.log")
+    text = tools.compile_rtl(folder / "sequencer.vvp", "sequencer_cosim", tools.RTL,
+                             folder / "iverilog_cosim.log", TOOL_MINUTES)
+    text += tools.compile_rtl(folder / "sequencer_reset.vvp", "sequencer_reset_tb",
+                              [tools.RTL[0], RESET_BENCH], folder / "iverilog_reset.log", TOOL_MINUTES)
     return len(re.findall(r"(?i)warning", text))
 
 
 def reset_test(folder):
-    text = run_tool([tool("vvp"), "-n", str(folder / "sequencer_reset.vvp")], folder,
-                    "sequencer_reset.log")
+    text = tools.run(["vvp", "-n", str(folder / "sequencer_reset.vvp")], folder / "sequencer_reset.log",
+                     TOOL_MINUTES, cwd=folder)
     found = {}
     for name in ("unknown_outputs", "checked_samples", "ready_cycles", "timeout_cycles"):
         match = re.search(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
@@ -99,19 +69,6 @@ def reset_test(folder):
     if found["checked_samples"] == 0:
         raise BenchError("the reset test checked nothing")
     return found
-
-
-def compile_model(folder):
-    """OSDI image of the oscillator model, from the source as it is now."""
-    if not MODEL_SOURCE.is_file():
-        raise BenchError(f"oscillator model {MODEL_SOURCE} not found")
-    image = folder / "quadosc.osdi"
-    image.unlink(missing_ok=True)
-    run_tool([tool("openvaf"), "--target_cpu", "generic", "-o", str(image), str(MODEL_SOURCE)],
-             folder, "openvaf.log")
-    if not image.is_file():
-        raise BenchError("openvaf wrote no model image")
-    return image
 
 
 def simulate(folder, model):
@@ -135,11 +92,8 @@ def simulate(folder, model):
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     (folder / "sequencer_tb.raw").unlink(missing_ok=True)
-    text = run_tool([tool("ngspice"), "-b", "sequencer_tb.sp"], folder, "sequencer_tb_ngspice.log",
-                    environment=environment)
-    bad = [line for line in text.splitlines() if BAD_LOG.search(line)]
-    if bad:
-        raise BenchError(f"ngspice reported: {bad[0].strip()}")
+    tools.run(["ngspice", "-b", "sequencer_tb.sp"], folder / "sequencer_tb_ngspice.log", TOOL_MINUTES,
+              cwd=folder, env=environment, scan=True)
 
     try:
         waves = raw.read(folder / "sequencer_tb.raw", TRACES)
@@ -484,10 +438,10 @@ def main():
     try:
         warnings = compile_rtl(folder)
         reset = reset_test(folder)
-        model = Path(arguments.model).resolve() if arguments.model else compile_model(folder)
+        model = Path(arguments.model).resolve() if arguments.model else tools.compile_model(folder, TOOL_MINUTES)
         line = Timeline(simulate(folder, model))
         checks = judge(line)
-    except (BenchError, raw.RawFileError, signal.SignalError) as error:
+    except (tools.ToolError, raw.RawFileError, signal.SignalError) as error:
         log.write_text(f"bench failed: {error}\n")
         print(f"sequencer_tb: {error}", file=sys.stderr)
         return 1
