@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 # ------------------------------------------------------------------------------
 # One line a device: name, kind, then D G S B W L for a MOS, A B W L for an rppd
 # and TOP BOTTOM W L for a cmim. Sizes in um; the finger split is set by the rows.
-MCBTA_PORTS = "vdd vss pdb pd itail bp casp casn nk w p n nc ga gp"
+MCBTA_PORTS = "vdd vss pdb pd itail bp casp casn nk w p n gw ga gp"
 MCBTA = """
 MTD   pmos itail itail vdd  vdd  2   2
 MT    pmos tail  itail vdd  vdd  6   2
@@ -43,14 +43,18 @@ MPS1  pmos ps    bp    vdd  vdd  4   2
 MPS2  pmos p     casp  ps   vdd  4   0.5
 MPK1  nmos spk   gw    vss  vss  4   1
 MPK2  nmos p     casn  spk  vss  4   0.5
-MNS1  pmos ns    bp    vdd  vdd  4   2
-MNS2  pmos nc    casp  ns   vdd  4   0.5
-MNK1  nmos snk   gw    vss  vss  4   1
-MNK2  nmos nc    casn  snk  vss  4   0.5
 MOA   nmos ga    pd    vss  vss  0.5 0.13
 MOB   nmos gb    pd    vss  vss  0.5 0.13
 MOW   nmos w     pd    vss  vss  0.5 0.13
 MOP   pmos gp    pdb   vdd  vdd  0.5 0.13
+"""
+
+CONVEYOR_N_PORTS = "vdd vss bp casp casn gw n"
+MCBTA_N = """
+MNS1  pmos ns    bp    vdd  vdd  4   2
+MNS2  pmos n     casp  ns   vdd  4   0.5
+MNK1  nmos snk   gw    vss  vss  4   1
+MNK2  nmos n     casn  snk  vss  4   0.5
 """
 
 COPY_PORTS = "vdd vss z ga gp casp casn"
@@ -59,14 +63,6 @@ MZP1  pmos tz    gp    vdd  vdd  4   1
 MZP2  pmos z     casp  tz   vdd  4   0.5
 MZN1  nmos sz    ga    vss  vss  3   1
 MZN2  nmos z     casn  sz   vss  3   0.5
-"""
-MCBTA_ZH = """
-MZP1  pmos tz1   gp    vdd  vdd  4   1
-MZP3  pmos tz    gp    tz1  vdd  4   1
-MZP2  pmos z     casp  tz   vdd  2   0.5
-MZN1  nmos sz1   ga    vss  vss  3   1
-MZN3  nmos sz    ga    sz1  vss  3   1
-MZN2  nmos z     casn  sz   vss  1.5 0.5
 """
 
 PORTS = "vdd vss pd eq itail1 itail2 icm ibias w1 fb2 n1 fb1 iout_i iout_q idet_i idet_q"
@@ -93,16 +89,16 @@ MC1   pmos cs1   icm   vdd  vdd  12  2
 MC1C  pmos p1    casp  cs1  vdd  12  0.5
 MC2   pmos cs2   icm   vdd  vdd  2   2
 MC2C  pmos n2    casp  cs2  vdd  2   0.5
-R1    rppd p1    vss             0.5 100
+R1    rppd p1    vss             0.5 108
 C1    cmim n1    vss             44  44
 C2    cmim p2    c2z             44  44
-RZ    rppd c2z   vss             0.5 5.7
-RR1   rppd n2    r21             0.5 100
-RR2   rppd r21   r22             0.5 100
-RR3   rppd r22   r23             0.5 100
-RR4   rppd r23   r24             0.5 100
-RR5   rppd r24   r25             0.5 100
-RR6   rppd r25   vss             0.5 100
+RZ    rppd c2z   vss             0.5 9.5
+RR1   rppd n2    r21             0.5 108
+RR2   rppd r21   r22             0.5 108
+RR3   rppd r22   r23             0.5 108
+RR4   rppd r23   r24             0.5 108
+RR5   rppd r24   r25             0.5 108
+RR6   rppd r25   vss             0.5 108
 CR    cmim n2    vss             26  26
 MEQ1  nmos n1    eq    p1   vss  0.5 0.13
 MEQ2  nmos p2    eq    n2   vss  0.5 0.13
@@ -110,15 +106,18 @@ MEQ2  nmos p2    eq    n2   vss  0.5 0.13
 
 # instance, cell, nets on its ports
 INSTANCES = [
-    ("x1",  MCBTA,    MCBTA_PORTS, "vdd vss pdb pd itail1 ibias casp casn nk w1 p1 n1 n1 ga1 gp1"),
-    ("x1f", MCBTA_Z,  COPY_PORTS,  "vdd vss fb1    ga1 gp1 casp casn"),
-    ("x1w", MCBTA_Z,  COPY_PORTS,  "vdd vss w2     ga1 gp1 casp casn"),
-    ("x1q", MCBTA_Z,  COPY_PORTS,  "vdd vss iout_q ga1 gp1 casp casn"),
-    ("x1d", MCBTA_ZH, COPY_PORTS,  "vdd vss idet_q ga1 gp1 casp casn"),
-    ("x2",  MCBTA,    MCBTA_PORTS, "vdd vss pdb pd itail2 ibias casp casn nk w2 p2 n2 vdd ga2 gp2"),
-    ("x2f", MCBTA_Z,  COPY_PORTS,  "vdd vss fb2    ga2 gp2 casp casn"),
-    ("x2i", MCBTA_Z,  COPY_PORTS,  "vdd vss iout_i ga2 gp2 casp casn"),
-    ("x2d", MCBTA_ZH, COPY_PORTS,  "vdd vss idet_i ga2 gp2 casp casn"),
+    ("x1",  MCBTA,    MCBTA_PORTS,      "vdd vss pdb pd itail1 ibias casp casn nk w1 p1 n1 gw1 ga1 gp1"),
+    ("x1n", MCBTA_N,  CONVEYOR_N_PORTS, "vdd vss ibias casp casn gw1 n1"),
+    ("x1f", MCBTA_Z,  COPY_PORTS,       "vdd vss fb1    ga1 gp1 casp casn"),
+    ("x1w", MCBTA_Z,  COPY_PORTS,       "vdd vss w2     ga1 gp1 casp casn"),
+    ("x1q", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_q ga1 gp1 casp casn"),
+    ("x1r", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_q ga1 gp1 casp casn"),
+    ("x1d", MCBTA_Z,  COPY_PORTS,       "vdd vss idet_q ga1 gp1 casp casn"),
+    ("x2",  MCBTA,    MCBTA_PORTS,      "vdd vss pdb pd itail2 ibias casp casn nk w2 p2 n2 gw2 ga2 gp2"),
+    ("x2f", MCBTA_Z,  COPY_PORTS,       "vdd vss fb2    ga2 gp2 casp casn"),
+    ("x2i", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_i ga2 gp2 casp casn"),
+    ("x2j", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_i ga2 gp2 casp casn"),
+    ("x2d", MCBTA_Z,  COPY_PORTS,       "vdd vss idet_i ga2 gp2 casp casn"),
 ]
 
 
@@ -164,17 +163,15 @@ def seg(order, well=None, at=None, **names):
     return {"order": order.split(), "well": well, "at": at, "names": names}
 
 
-def conveyor(k, order):
+def copy_group(k, order):
+    """Bottom and cascode devices of the pair loads (A, B), the gp leg (C) and the copies."""
     x = "x%d" % k
-    copies = [c for c in set(order.split()) if c not in "ABCDE" and c != "d"]
-    letters = {"A": x + ".mda1", "B": x + ".mdb1", "C": x + ".mcb1", "D": x + "d.mzn1",
-               "E": x + "d.mzn3", "OA": x + ".moa", "OB": x + ".mob"}
-    cascodes = {"A": x + ".mda2", "B": x + ".mdb2", "C": x + ".mcb2", "D": x + "d.mzn2"}
-    for c in copies:
+    letters = {"A": x + ".mda1", "B": x + ".mdb1", "C": x + ".mcb1", "OA": x + ".moa", "OB": x + ".mob"}
+    cascodes = {"A": x + ".mda2", "B": x + ".mdb2", "C": x + ".mcb2"}
+    for c in set(order.split()) - {"A", "B", "C", "d"}:
         letters[c] = x + c.lower() + ".mzn1"
         cascodes[c] = x + c.lower() + ".mzn2"
-    # the detector's series pair has one cascode, so dummies take the lower device's place
-    return order, letters, order.replace("E", "d"), cascodes
+    return order, letters, order, cascodes
 
 
 # Each MCBTA has its own column of the floorplan, its conveyor on the left and its
@@ -184,9 +181,10 @@ X2 = 62.0
 GROUP = 21.0
 
 # The copy or mirror whose drain net moves the quadrature most sits innermost: the
-# w2 copy in MCBTA1, the gp2 and gb2 legs in MCBTA2.
-ORDER1, GA1, CASCODE1, GA1C = conveyor(1, "d A B C F Q W D E E D W Q F C B A d")
-ORDER2, GA2, CASCODE2, GA2C = conveyor(2, "d F I A B C D E E D C B A I F d")
+# w2 copy in MCBTA1, the gp2 and gb2 legs in MCBTA2. Each output has two copies
+# (Q and R, I and J) and each detector copy (D) is one.
+ORDER1, GA1, CASCODE1, GA1C = copy_group(1, "d A B C F Q R W D D W R Q F C B A d")
+ORDER2, GA2, CASCODE2, GA2C = copy_group(2, "d F I J A B C D D C B A J I F d")
 
 ROWS = [
     # C1 and C2 side by side beside the resistors, CR above C1, the shift resistors
@@ -204,14 +202,14 @@ ROWS = [
         seg("d Q d", Q="meq2"),
         seg("d K d", K="mbnd")]),
     ("nmos_bottom", "nmos", [
-        seg("d W P N N P W O d", at=X1, W="x1.mwd1", P="x1.mpk1", N="x1.mnk1", O="x1.mow"),
+        seg("d W P N N P W O d", at=X1, W="x1.mwd1", P="x1.mpk1", N="x1n.mnk1", O="x1.mow"),
         seg(ORDER1 + " OA OB d", at=X1 + GROUP, **GA1),
-        seg("d N P W W P N O d", at=X2, W="x2.mwd1", P="x2.mpk1", N="x2.mnk1", O="x2.mow"),
+        seg("d d P W W P d O d", at=X2, W="x2.mwd1", P="x2.mpk1", O="x2.mow"),
         seg(ORDER2 + " OA OB d", at=X2 + GROUP, **GA2)]),
     ("nmos_cascode", "nmos", [
-        seg("d W P N N P W d", at=X1, W="x1.mwd2", P="x1.mpk2", N="x1.mnk2"),
+        seg("d W P N N P W d", at=X1, W="x1.mwd2", P="x1.mpk2", N="x1n.mnk2"),
         seg(CASCODE1, at=X1 + GROUP, **GA1C),
-        seg("d N P W W P N d", at=X2, W="x2.mwd2", P="x2.mpk2", N="x2.mnk2"),
+        seg("d d P W W P d d", at=X2, W="x2.mwd2", P="x2.mpk2"),
         seg(CASCODE2, at=X2 + GROUP, **GA2C)]),
     ("pmos_tail", "pmos", [
         seg("d T T T D D T T T O d", well="vdd", at=X1, T="x1.mt", D="x1.mtd", O="x1.mto"),
@@ -219,21 +217,21 @@ ROWS = [
         seg("d T T T D D T T T O d", well="vdd", at=X2, T="x2.mt", D="x2.mtd", O="x2.mto"),
         seg("d A B B A d", well="x2_tail", A="x2.ma", B="x2.mb")]),
     ("pmos_cascode", "pmos", [
-        seg("d W P N N P W d", well="vdd", at=X1, W="x1.mws2", P="x1.mps2", N="x1.mns2"),
-        seg("d S F Q W D W Q F S d", well="vdd", at=X1 + GROUP, S="x1.mpd2", F="x1f.mzp2",
-            W="x1w.mzp2", Q="x1q.mzp2", D="x1d.mzp2"),
-        seg("d N P W W P N d", well="vdd", at=X2, W="x2.mws2", P="x2.mps2", N="x2.mns2"),
-        seg("d F I S D S I F d", well="vdd", at=X2 + GROUP, S="x2.mpd2", F="x2f.mzp2",
-            I="x2i.mzp2", D="x2d.mzp2"),
+        seg("d W P N N P W d", well="vdd", at=X1, W="x1.mws2", P="x1.mps2", N="x1n.mns2"),
+        seg("d S F Q R W D D W R Q F S d", well="vdd", at=X1 + GROUP, S="x1.mpd2", F="x1f.mzp2",
+            W="x1w.mzp2", Q="x1q.mzp2", R="x1r.mzp2", D="x1d.mzp2"),
+        seg("d d P W W P d d", well="vdd", at=X2, W="x2.mws2", P="x2.mps2"),
+        seg("d F I J S D D S J I F d", well="vdd", at=X2 + GROUP, S="x2.mpd2", F="x2f.mzp2",
+            I="x2i.mzp2", J="x2j.mzp2", D="x2d.mzp2"),
         seg("d K K L K K G d", well="vdd", K="mc1c", L="mc2c", G="mbk2")]),
     ("pmos_gp", "pmos", [
-        seg("d S F Q W D E E D W Q F S O d", well="vdd", at=X1 + GROUP, S="x1.mpd1", F="x1f.mzp1",
-            W="x1w.mzp1", Q="x1q.mzp1", D="x1d.mzp1", E="x1d.mzp3", O="x1.mop"),
-        seg("d F I S D E E D S I F O d", well="vdd", at=X2 + GROUP, S="x2.mpd1", F="x2f.mzp1",
-            I="x2i.mzp1", D="x2d.mzp1", E="x2d.mzp3", O="x2.mop")]),
+        seg("d S F Q R W D D W R Q F S O d", well="vdd", at=X1 + GROUP, S="x1.mpd1", F="x1f.mzp1",
+            W="x1w.mzp1", Q="x1q.mzp1", R="x1r.mzp1", D="x1d.mzp1", O="x1.mop"),
+        seg("d F I J S D D S J I F O d", well="vdd", at=X2 + GROUP, S="x2.mpd1", F="x2f.mzp1",
+            I="x2i.mzp1", J="x2j.mzp1", D="x2d.mzp1", O="x2.mop")]),
     ("pmos_bp", "pmos", [
-        seg("d W P N w p n W w N P W n p w K R B M R K w p n W P N w W n p w N P W d", well="vdd",
-            W="x1.mws1", P="x1.mps1", N="x1.mns1", w="x2.mws1", p="x2.mps1", n="x2.mns1",
+        seg("d W P N w p d W w N P W d p w K R B M R K w p d W P N w W d p w N P W d", well="vdd",
+            W="x1.mws1", P="x1.mps1", N="x1n.mns1", w="x2.mws1", p="x2.mps1",
             R="mbd", B="mbn", M="mbm", K="mbk1")]),
     ("pmos_icm", "pmos", [
         seg("d A A A A A D B A A B D A A A A A d", well="vdd", A="mc1", B="mc2", D="mcd"),

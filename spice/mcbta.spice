@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * mcbta  differential-pair OTA and class-A current conveyor
 * ------------------------------------------------------------------------------
-.subckt mcbta vdd vss pdb pd itail bp casp casn nk w p n nc ga gp
+.subckt mcbta vdd vss pdb pd itail bp casp casn nk w p n gw ga gp
 
 * tail mirror, 1 uA in, 3 uA out
 XMTD  itail itail vdd   vdd sg13_lv_pmos w=2u  l=2u ng=2    $ port diode, gm/ID 12
@@ -46,12 +46,6 @@ XMPS2 p     casp  ps    vdd sg13_lv_pmos w=4u l=0.5u
 XMPK1 spk   gw    vss   vss sg13_lv_nmos w=4u l=1u
 XMPK2 p     casn  spk   vss sg13_lv_nmos w=4u l=0.5u        $ cascode: p2 loss sets the integrator phase
 
-* conveyor copy into n, or to a rail where nc is tied off
-XMNS1 ns    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4
-XMNS2 nc    casp  ns    vdd sg13_lv_pmos w=4u l=0.5u
-XMNK1 snk   gw    vss   vss sg13_lv_nmos w=4u l=1u
-XMNK2 nc    casn  snk   vss sg13_lv_nmos w=4u l=0.5u
-
 * power-down clamps
 XMOA  ga    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
 XMOB  gb    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u
@@ -60,27 +54,27 @@ XMOP  gp    pdb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends mcbta
 
 * ------------------------------------------------------------------------------
+* mcbta_n  conveyor copy into n
+* ------------------------------------------------------------------------------
+* Only the all-pass stage has one. The integrator's n input is a quiet reference,
+* and a copy sent to a rail there would only waste its 2 uA.
+.subckt mcbta_n vdd vss bp casp casn gw n
+XMNS1 ns    bp    vdd   vdd sg13_lv_pmos w=4u l=2u ng=4
+XMNS2 n     casp  ns    vdd sg13_lv_pmos w=4u l=0.5u
+XMNK1 snk   gw    vss   vss sg13_lv_nmos w=4u l=1u
+XMNK2 n     casn  snk   vss sg13_lv_nmos w=4u l=0.5u
+.ends mcbta_n
+
+* ------------------------------------------------------------------------------
 * mcbta_z  one full output copy, cascoded push-pull
 * ------------------------------------------------------------------------------
+* Each output is two copies in parallel and each detector input one, so the loop
+* runs at half the output amplitude and the AGC holds it there. That halves the
+* modulation of the pairs and of the class-A conveyors, whose diode current would
+* otherwise run from 1 to 3 uA and make most of the second harmonic.
 .subckt mcbta_z vdd vss z ga gp casp casn
 XMZP1 tz    gp    vdd   vdd sg13_lv_pmos w=4u l=1u          $ copy of I(MB)
 XMZP2 z     casp  tz    vdd sg13_lv_pmos w=4u l=0.5u
 XMZN1 sz    ga    vss   vss sg13_lv_nmos w=3u l=1u          $ copy of I(MA)
 XMZN2 z     casn  sz    vss sg13_lv_nmos w=3u l=0.5u
 .ends mcbta_z
-
-* ------------------------------------------------------------------------------
-* mcbta_zh  half output copy for the detector
-* ------------------------------------------------------------------------------
-* Each half is two full-size copy devices in series, which gives half the current
-* at four times the area of a half-width device. The AGC holds the detector
-* copies at their target, so their ratio to the output copies sets the output
-* amplitude, and half-width devices left 4 % (one sigma) in that ratio.
-.subckt mcbta_zh vdd vss z ga gp casp casn
-XMZP1 tz1   gp    vdd   vdd sg13_lv_pmos w=4u l=1u
-XMZP3 tz    gp    tz1   vdd sg13_lv_pmos w=4u l=1u
-XMZP2 z     casp  tz    vdd sg13_lv_pmos w=2u l=0.5u
-XMZN1 sz1   ga    vss   vss sg13_lv_nmos w=3u l=1u
-XMZN3 sz    ga    sz1   vss sg13_lv_nmos w=3u l=1u
-XMZN2 z     casn  sz    vss sg13_lv_nmos w=1.5u l=0.5u
-.ends mcbta_zh
