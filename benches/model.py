@@ -222,10 +222,11 @@ def core_bench(run, base, bias, agc):
     def pick(run_values, name):
         return at(frequency, run_values[name], freq_zero)
 
-    # p1 drive: R1 and its node, MCBTA1 and the n1 node
+    # p1 drive: R1 and its node, MCBTA1 and the n1 node. MCBTA1's loop copy fb1
+    # sits on n1, so its detector copy, of the same size, stands for it.
     y_p1 = 1 / pick(p1, "vp1")
-    gm1 = pick(p1, "ioq") / (pick(p1, "vp1") - pick(p1, "vn1"))
-    y_n1 = pick(p1, "ioq") / pick(p1, "vn1")
+    gm1 = pick(p1, "idq") / (pick(p1, "vp1") - pick(p1, "vn1"))
+    y_n1 = pick(p1, "idq") / pick(p1, "vn1")
 
     # p2 drive: C2 with its series zero, MCBTA2 through its loop copy fb2
     y_p2_sweep = 1 / p2["vp2"]
@@ -237,7 +238,7 @@ def core_bench(run, base, bias, agc):
 
     # w1 drive: the two conveyors, each as a copy with a lag
     alpha1 = -pick(w1, "vp1") * y_p1 / pick(w1, "iw")
-    alpha2 = -pick(w1, "vp2") * (1 / pick(p2, "vp2")) / pick(w1, "ioq")
+    alpha2 = -pick(w1, "vp2") * (1 / pick(p2, "vp2")) / pick(w1, "idq")
 
     # MCBTA2 against its tail input
     gm2_tail = []
@@ -271,7 +272,7 @@ def core_bench(run, base, bias, agc):
         "alpha2": abs(alpha2),
         "tauw2": lag_time(np.angle(alpha2), omega),
         "kout_i": kout_i,
-        "kout_q": 1.0,
+        "kout_q": abs(pick(w1, "ioq") / pick(w1, "idq")),
         "kdet_i": abs(pick(w1, "idi") / pick(w1, "ioi")),
         "kdet_q": abs(pick(w1, "idq") / pick(w1, "ioq")),
     }
@@ -315,15 +316,19 @@ def settled_mean(path, ready_at, name):
     return float(np.mean(waves[name][keep]))
 
 
-def envelope_rate(path, low, high):
+def envelope_rate(path, low, high, growing):
     """Growth rate of ln(envelope) where the envelope passes AMP0, and the rate's
     slope against amplitude there, from a parabola in time over the cycles whose
     envelope lies between low and high."""
     waves = raw.read(path, ["i(voi)", "i(voq)"])
     # The crossings' hysteresis scales with the largest swing in the record, so a
-    # decaying run is read from its last swing above the window on.
+    # growing run is read up to its first swing above the window and a decaying
+    # run from its last one on.
     above = np.flatnonzero(np.abs(waves["i(voi)"]) > 1.5 * high)
-    keep = slice(above[-1] if above.size else 0, None)
+    if growing:
+        keep = slice(0, above[0] if above.size else None)
+    else:
+        keep = slice(above[-1] if above.size else 0, None)
     envelope = signal.cycle_envelope(waves.time[keep], waves["i(voi)"][keep], waves["i(voq)"][keep])
     middle = 0.5 * (envelope.start + envelope.end)
     keep = (envelope.value > low) & (envelope.value < high) & (middle > 3e-6)
@@ -409,7 +414,7 @@ def main():
         card = model_card(parameters, common["vlogic"], extra)
         run.deck(name, "model_growth.sp", dict(common, tkick=tkick, tstop=60e-6, params=card))
         (folder / "model_growth.raw").rename(folder / f"{name}.raw")
-        rates[sign], slopes[sign] = envelope_rate(folder / f"{name}.raw", 0.7 * AMP0, 1.4 * AMP0)
+        rates[sign], slopes[sign] = envelope_rate(folder / f"{name}.raw", 0.7 * AMP0, 1.4 * AMP0, sign > 0)
     # the pairs' own compression, from the run whose rate is read more firmly
     firm = max(rates, key=lambda sign: abs(rates[sign]))
     compress = max(-slopes[firm], 0.0)

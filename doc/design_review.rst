@@ -249,3 +249,52 @@ The corners were closed on the shortest bench that shows each case.
    * - Crossing corners and supply ramps were never run. They run with
        ``make crossings``, recorded in the quadosc crossing corners and ramps.
      - doc/crossings.rst
+
+5 Findings of the review for margin, four-phase outputs and the band
+====================================================================
+
+A fourth reading covered the plan's later work (margin on the open rows,
+four-phase outputs, the 100 kHz to 1 MHz band and the drawn macro) against the
+landed design. Each finding is given with what was done and the run or test that
+covers it. Findings whose part is not built yet stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 40 30
+
+   * - No.
+     - Severity
+     - Finding and fix
+     - Covered by
+   * - 21
+     - blocker
+     - A common mode fixed near 0.3 V would move the THD failure to fast,
+       where the NMOS cascodes into p1, n1 and p2 need 0.39 V. Runs on the
+       extracted core showed that the level is a small part of the slow THD:
+       42 mV more on p1 removed a tenth of it, and temperature decides the
+       rest. The second harmonic comes from the class-A conveyors and the
+       third from the pairs, so the loop now runs at half the output
+       amplitude (two copies per output), and the level keeps its PTAT slope
+       (R1 57 kOhm, p1 at 0.23, 0.32 and 0.41 V at slow, typ and fast). The
+       note on THD gives the runs (attempts 4 to 6).
+     - row thd at every corner on the extracted core; the osc bench prints
+       H2, H3 and the mean of each output
+   * - 22
+     - serious
+     - The inverted copies of four-phase outputs would need a new PMOS diode
+       on the MA branch, loaded like gp, or each inverse would lead its
+       output by 0.45 to 1.1 degrees at fast. Four-phase outputs are not
+       built yet.
+     - signoff/pending (four_phase_outputs)
+   * - 23
+     - blocker
+     - A band switched by R1 and the bias resistor must switch C2's zero, the
+       conveyor shift resistor, the AGC's zero and its V-to-I degeneration
+       with R1. The band's design is not written yet.
+     - signoff/pending (band_100k_to_1m)
+   * - 24
+     - serious
+     - A band switched by C1 and C2 banks must scale the detector's DC servo,
+       the AGC's zero and every filter capacitor with f0, which brings the
+       banks to some 90,000 um2. The band's design is not written yet.
+     - signoff/pending (band_100k_to_1m)

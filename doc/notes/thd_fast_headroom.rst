@@ -175,3 +175,76 @@ and 2.80 % at slow and 0.77 and 1.14 % at fast. The extracted wiring adds about
 0.6 points at typ and 1.2 points at slow on iout_q against the schematic. The
 slow figure is the HD3 of the all-pass stage described above, which none of the
 three attempts reached, so the row stays on the pending list with this figure.
+
+The slow corner and the second harmonic
+---------------------------------------
+
+The CI run of 3debbc3 left THD at 2.89 % on iout_q at slow, with the second
+harmonic the largest at every corner (H2 2.26 % and H3 1.79 % on iout_q at slow).
+The sources were separated in a cut of the osc bench: one clean release at 2 us,
+a transient to 65 us, and the figures over 55 to 65 us, run with ``signoff sim``
+on the extracted core unless said otherwise. The cut is not a committed bench. On
+commit 3195dde it reproduced the CI figures of the osc bench at each corner
+(typ 0.78 and 1.39 %, slow 1.51 and 2.92 %, fast 0.71 and 1.13 %).
+
+The runs below separate the causes. THD, H2 and H3 are of iout_q, in percent.
+
+=====================================================  ======  ======  ======
+Run (slow unless named)                                THD     H2      H3
+=====================================================  ======  ======  ======
+3195dde as it is                                       2.92    2.28    1.81
+R1 and its n2 units 8 % longer, icm copies 12.5 %      2.71    1.94    1.87
+more, p1 up 42 mV (attempt 4)
+as above, tail mirror three times longer (attempt 5)   2.78    2.03    1.88
+as attempt 4, vdda 1.32 V                              2.42    1.61    1.79
+as attempt 4, 27 C                                     1.78    1.28    1.22
+as attempt 4 at typ, -40 C                             2.03    1.43    1.43
+=====================================================  ======  ======  ======
+
+Headroom is not the main cause. Lifting p1, n1 and p2 by 42 mV (attempt 4), which
+takes the lowest point of n1 from 0.130 to 0.171 V, removed only a tenth of the
+distortion, and 240 mV more supply removed less than a fifth. A tail source of
+three times the length (attempt 5), against the common-mode swing of 125 mV at
+MCBTA1's tail, changed nothing. Temperature decides it: the same silicon gives
+1.78 % at 27 C and 2.71 % at -40 C. Each pair's input swings about 56 mV, which
+is large against 2 n kT/q (about 52 mV at -40 C), and each conveyor diode runs
+from 1 to 3 uA.
+
+Two schematic runs of attempt 4 at typ and slow then split the pairs from the
+conveyors. With the output copies doubled and the detector copies made full, the
+AGC holds the loop at half the output amplitude. With the conveyor bias halved as
+well (same conveyor modulation), H3 fell by four (0.76 to 0.18 % at typ, 1.59 to
+0.39 % at slow) and H2 did not fall (0.88 to 1.19 % at typ). With the conveyor bias
+kept (half the conveyor modulation), H2 fell by half as well (0.58 % at typ, 0.77 %
+at slow). The pairs make the third harmonic and the class-A conveyors the second.
+
+Attempt 6: the loop at half the output amplitude
+------------------------------------------------
+
+Each output is now two copies in parallel and each detector input one full copy
+(the two-in-series half copies are gone), so the loop runs at 0.5 uA while the
+outputs give 1 uA. The conveyors keep their 2 uA bias. The integrator's n copy,
+which only sent 2 uA into vdd, was removed to pay for the copies. R1 went from 53
+to 57 kOhm (0.5 by 108 um, with its six n2 units), which brings |I/Q| =
+1/sqrt(gm1 R1) to 1, and C2's zero from 3 to 5 kOhm (0.5 by 9.5 um) for the lag of
+the drawn wiring. The osc bench on the extracted core (``signoff sim`` of commit
+3f4fb3a) gives:
+
+==================  ==============  ==============  ==============
+Figure              typ             slow            fast
+==================  ==============  ==============  ==============
+THD (%), I and Q    0.75, 0.97      1.05, 1.48      0.59, 0.75
+amp (uA), I and Q   1.019, 1.011    1.008, 0.999    0.969, 0.965
+I/Q imbalance (%)   0.78            0.88            0.35
+quad (deg)          0.27            0.83            -0.84
+freq (MHz)          0.940           0.789           1.107
+wake (us)           27.6 to 28.6    27.1 to 27.6    27.1 to 27.5
+idd (uA)            56.7            39.5            78.2
+==================  ==============  ==============  ==============
+
+THD is met at every corner with 0.52 points of margin at slow. The project's
+budget of 0.5 % (H2 and H3 each under 0.3 %) is not met: the extracted wiring
+still adds much of what is left. On the schematic the cut gave 0.40 and 0.56 %
+at typ (R1 of 104 um) and 0.63 and 0.91 % at slow (R1 of 108 um), with a zero
+resistor of 9 um. The supply current at typ is 1.3 uA
+above the 55.4 uA before, and 4.7 uA above the project's budget of 52 uA.
