@@ -58,14 +58,6 @@ MNK2  nmos n     casn  snk  vss  4   0.5
 """
 
 COPY_PORTS = "vdd vss z ga gp casp casn"
-MCBTA_ZD = """
-MZP1  pmos tz1   gp    vdd  vdd  8   1
-MZP3  pmos tz    gp    tz1  vdd  8   1
-MZP2  pmos z     casp  tz   vdd  4   0.5
-MZN1  nmos sz1   ga    vss  vss  6   1
-MZN3  nmos sz    ga    sz1  vss  6   1
-MZN2  nmos z     casn  sz   vss  3   0.5
-"""
 MCBTA_Z = """
 MZP1  pmos tz    gp    vdd  vdd  4   1
 MZP2  pmos z     casp  tz   vdd  4   0.5
@@ -120,12 +112,12 @@ INSTANCES = [
     ("x1w", MCBTA_Z,  COPY_PORTS,       "vdd vss w2     ga1 gp1 casp casn"),
     ("x1q", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_q ga1 gp1 casp casn"),
     ("x1r", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_q ga1 gp1 casp casn"),
-    ("x1d", MCBTA_ZD, COPY_PORTS,       "vdd vss idet_q ga1 gp1 casp casn"),
+    ("x1d", MCBTA_Z,  COPY_PORTS,       "vdd vss idet_q ga1 gp1 casp casn"),
     ("x2",  MCBTA,    MCBTA_PORTS,      "vdd vss pdb pd itail2 ibias casp casn nk w2 p2 n2 gw2 ga2 gp2"),
     ("x2f", MCBTA_Z,  COPY_PORTS,       "vdd vss fb2    ga2 gp2 casp casn"),
     ("x2i", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_i ga2 gp2 casp casn"),
     ("x2j", MCBTA_Z,  COPY_PORTS,       "vdd vss iout_i ga2 gp2 casp casn"),
-    ("x2d", MCBTA_ZD, COPY_PORTS,       "vdd vss idet_i ga2 gp2 casp casn"),
+    ("x2d", MCBTA_Z,  COPY_PORTS,       "vdd vss idet_i ga2 gp2 casp casn"),
 ]
 
 
@@ -174,27 +166,25 @@ def seg(order, well=None, at=None, **names):
 def copy_group(k, order):
     """Bottom and cascode devices of the pair loads (A, B), the gp leg (C) and the copies."""
     x = "x%d" % k
-    letters = {"A": x + ".mda1", "B": x + ".mdb1", "C": x + ".mcb1", "E": x + "d.mzn3",
-               "OA": x + ".moa", "OB": x + ".mob"}
+    letters = {"A": x + ".mda1", "B": x + ".mdb1", "C": x + ".mcb1", "OA": x + ".moa", "OB": x + ".mob"}
     cascodes = {"A": x + ".mda2", "B": x + ".mdb2", "C": x + ".mcb2"}
-    for c in set(order.split()) - {"A", "B", "C", "E", "d"}:
+    for c in set(order.split()) - {"A", "B", "C", "d"}:
         letters[c] = x + c.lower() + ".mzn1"
         cascodes[c] = x + c.lower() + ".mzn2"
-    # the detector's series pair has one cascode, so dummies take the upper device's place
-    return order, letters, order.replace("E", "d"), cascodes
+    return order, letters, order, cascodes
 
 
 # Each MCBTA has its own column of the floorplan, its conveyor on the left and its
 # pair, mirror and copy groups from GROUP on.
 X1 = 0.0
-X2 = 66.0
+X2 = 62.0
 GROUP = 21.0
 
 # The copy or mirror whose drain net moves the quadrature most sits innermost: the
 # w2 copy in MCBTA1, the gp2 and gb2 legs in MCBTA2. Each output has two copies
 # (Q and R, I and J) and each detector copy (D) is one.
-ORDER1, GA1, CASCODE1, GA1C = copy_group(1, "d A B C F Q R W D E E D W R Q F C B A d")
-ORDER2, GA2, CASCODE2, GA2C = copy_group(2, "d F I J A B C D E E D C B A J I F d")
+ORDER1, GA1, CASCODE1, GA1C = copy_group(1, "d A B C F Q R W D D W R Q F C B A d")
+ORDER2, GA2, CASCODE2, GA2C = copy_group(2, "d F I J A B C D D C B A J I F d")
 
 ROWS = [
     # C1 and C2 side by side beside the resistors, CR above C1, the shift resistors
@@ -235,10 +225,10 @@ ROWS = [
             I="x2i.mzp2", J="x2j.mzp2", D="x2d.mzp2"),
         seg("d K K L K K G d", well="vdd", K="mc1c", L="mc2c", G="mbk2")]),
     ("pmos_gp", "pmos", [
-        seg("d S F Q R W D E E D W R Q F S O d", well="vdd", at=X1 + GROUP, S="x1.mpd1", F="x1f.mzp1",
-            W="x1w.mzp1", Q="x1q.mzp1", R="x1r.mzp1", D="x1d.mzp1", E="x1d.mzp3", O="x1.mop"),
-        seg("d F I J S D E E D S J I F O d", well="vdd", at=X2 + GROUP, S="x2.mpd1", F="x2f.mzp1",
-            I="x2i.mzp1", J="x2j.mzp1", D="x2d.mzp1", E="x2d.mzp3", O="x2.mop")]),
+        seg("d S F Q R W D D W R Q F S O d", well="vdd", at=X1 + GROUP, S="x1.mpd1", F="x1f.mzp1",
+            W="x1w.mzp1", Q="x1q.mzp1", R="x1r.mzp1", D="x1d.mzp1", O="x1.mop"),
+        seg("d F I J S D D S J I F O d", well="vdd", at=X2 + GROUP, S="x2.mpd1", F="x2f.mzp1",
+            I="x2i.mzp1", J="x2j.mzp1", D="x2d.mzp1", O="x2.mop")]),
     ("pmos_bp", "pmos", [
         seg("d W P N w p d W w N P W d p w K R B M R K w p d W P N w W d p w N P W d", well="vdd",
             W="x1.mws1", P="x1.mps1", N="x1n.mns1", w="x2.mws1", p="x2.mps1",

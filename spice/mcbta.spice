@@ -68,29 +68,15 @@ XMNK2 n     casn  snk   vss sg13_lv_nmos w=4u l=0.5u
 * ------------------------------------------------------------------------------
 * mcbta_z  one full output copy, cascoded push-pull
 * ------------------------------------------------------------------------------
-* Each output is two copies in parallel and each detector input one (mcbta_zd),
-* so the loop runs at half the output amplitude and the AGC holds it there. That
-* halves the modulation of the pairs and of the class-A conveyors, whose diode
-* current would otherwise run from 1 to 3 uA and make most of the second harmonic.
+* Each output is two copies in parallel and each detector input one, so the loop
+* runs at half the output amplitude and the AGC holds it there. That halves the
+* modulation of the pairs and of the class-A conveyors, whose diode current would
+* otherwise run from 1 to 3 uA and make most of the second harmonic. A single copy
+* keeps the detector's ratio to the outputs exact at every corner; series copies of
+* four times the area lost up to 16 % of output amplitude at slow.
 .subckt mcbta_z vdd vss z ga gp casp casn
 XMZP1 tz    gp    vdd   vdd sg13_lv_pmos w=4u l=1u          $ copy of I(MB)
 XMZP2 z     casp  tz    vdd sg13_lv_pmos w=4u l=0.5u
 XMZN1 sz    ga    vss   vss sg13_lv_nmos w=3u l=1u          $ copy of I(MA)
 XMZN2 z     casn  sz    vss sg13_lv_nmos w=3u l=0.5u
 .ends mcbta_z
-
-* ------------------------------------------------------------------------------
-* mcbta_zd  detector copy, two devices in series
-* ------------------------------------------------------------------------------
-* Each half is two devices of twice the width in series, so it copies the pair
-* current 1:1 at four times the area of a full copy. A single full copy put about
-* three times the DC offset of the earlier half copies on the detector input, and
-* one of five typical mismatch samples then raised no READY.
-.subckt mcbta_zd vdd vss z ga gp casp casn
-XMZP1 tz1   gp    vdd   vdd sg13_lv_pmos w=8u l=1u
-XMZP3 tz    gp    tz1   vdd sg13_lv_pmos w=8u l=1u
-XMZP2 z     casp  tz    vdd sg13_lv_pmos w=4u l=0.5u
-XMZN1 sz1   ga    vss   vss sg13_lv_nmos w=6u l=1u
-XMZN3 sz    ga    sz1   vss sg13_lv_nmos w=6u l=1u
-XMZN2 z     casn  sz    vss sg13_lv_nmos w=3u l=0.5u
-.ends mcbta_zd

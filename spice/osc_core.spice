@@ -71,7 +71,7 @@ X1F   vdd vss fb1    ga1 gp1 casp casn mcbta_z
 X1W   vdd vss w2     ga1 gp1 casp casn mcbta_z
 X1Q   vdd vss iout_q ga1 gp1 casp casn mcbta_z
 X1R   vdd vss iout_q ga1 gp1 casp casn mcbta_z
-X1D   vdd vss idet_q ga1 gp1 casp casn mcbta_zd
+X1D   vdd vss idet_q ga1 gp1 casp casn mcbta_z
 
 * ------------------------------------------------------------------------------
 * MCBTA2, integrator
@@ -81,5 +81,5 @@ X2    vdd vss pdb pd itail2 ibias casp casn nk w2 p2 n2 gw2 ga2 gp2 mcbta
 X2F   vdd vss fb2    ga2 gp2 casp casn mcbta_z
 X2I   vdd vss iout_i ga2 gp2 casp casn mcbta_z
 X2J   vdd vss iout_i ga2 gp2 casp casn mcbta_z
-X2D   vdd vss idet_i ga2 gp2 casp casn mcbta_zd
+X2D   vdd vss idet_i ga2 gp2 casp casn mcbta_z
 .ends osc_core

@@ -22,12 +22,18 @@ twice the current of the earlier half copies (two full-size devices in series) a
 half their area, so its DC offset on the detector input is about 2.8 times
 larger, which the detector's DC servo and the comparator window have to absorb.
 
-Fix
----
+Attempt: series copies of four times the area
+---------------------------------------------
 
-Each detector copy is now two devices of twice the width in series (mcbta_zd):
-the full current of a copy at four times its area, which brings the offset back
-to about 1.4 times that of the half copies. With the same draws, the five typical
-samples woke in 25.6 to 45.6 us (diagnostic copy of ready_mm, extracted core).
-Sample 4 then left READY with iout_i at 0.898 uA and iout_q at 0.995 uA, an
-error of 10.2 % against the 10 % of ready_mm_amp, which stays on the pending list.
+Each detector copy was made two devices of twice the width in series: the full
+current of a copy at four times its area, which brings the offset back to about
+1.4 times that of the half copies. With the same draws, the five typical samples
+woke in 25.6 to 45.6 us, with amplitude errors of 1.0 to 10.2 % (sample 4 left
+READY with iout_i at 0.898 uA and iout_q at 0.995 uA). At slow the errors grew to
+6.2 to 15.8 % on four samples, and the fifth stopped on a time step too small at
+13.2 us (``signoff sim`` of ready_mm at commit 94a0e54). A series stack shares the
+0.1 V below the NMOS cascode at slow between two devices, so its ratio to the
+single-device output copies moves with the corner, while one copy of the same
+structure keeps that ratio exact. The single full copy was restored. Both rows
+stay on the pending list with the figures of that run at typ and of this one at
+slow.
