@@ -33,6 +33,8 @@ XMpr1    preset  agc_run  vdd   vdd sg13_lv_pmos w=0.3u  l=0.5u
 XMpr2    preset  pdb      vdd   vdd sg13_lv_pmos w=0.3u  l=0.5u
 XMpr3    preset  agc_run  pr_n  vss sg13_lv_nmos w=0.15u l=0.13u
 XMpr4    pr_n    pdb      vss   vss sg13_lv_nmos w=0.15u l=0.13u
+* pr_n and fs_n float between two off NMOS in power-down: pulled to vss
+XMpr5    pr_n    pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMrnp    run     preset   vdd   vdd sg13_lv_pmos w=0.3u  l=0.5u
 XMrnn    run     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 
@@ -41,6 +43,7 @@ XMfs1    slow_b  agc_fast vdd   vdd sg13_lv_pmos w=0.3u  l=0.5u
 XMfs2    slow_b  pdb      vdd   vdd sg13_lv_pmos w=0.3u  l=0.5u
 XMfs3    slow_b  agc_fast fs_n  vss sg13_lv_nmos w=0.15u l=0.13u
 XMfs4    fs_n    pdb      vss   vss sg13_lv_nmos w=0.15u l=0.13u
+XMfs5    fs_n    pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMfsp    fast    slow_b   vdd   vdd sg13_lv_pmos w=0.3u  l=0.5u
 XMfsn    fast    slow_b   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 

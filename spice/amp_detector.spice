@@ -221,6 +221,9 @@ XMnr3    amp_near pd     near_2 vdd sg13_lv_pmos w=0.5u l=0.5u
 XMnr4    amp_near near_b vss    vss sg13_lv_nmos w=0.15u l=0.13u
 XMnr5    amp_near bad    vss    vss sg13_lv_nmos w=0.15u l=0.13u
 XMnr6    amp_near pd     vss    vss sg13_lv_nmos w=0.15u l=0.13u
+* In power-down near_b is high and pd is high, so near_1 and near_2 sit between two
+* off PMOS and the operating point at ss, -40 C did not converge. XMnr7 ties them to vdd.
+XMnr7    near_2  pdb     vdd    vdd sg13_lv_pmos w=0.15u l=0.5u   $ power-down clamp
 
 * amp_good = above the low edge, below the high edge, iref present, not pd
 XMgd1    good_1  low_b   vdd    vdd sg13_lv_pmos w=0.5u l=0.5u
@@ -231,6 +234,7 @@ XMgd5    amp_good low_b  vss    vss sg13_lv_nmos w=0.15u l=0.13u
 XMgd6    amp_good high   vss    vss sg13_lv_nmos w=0.15u l=0.13u
 XMgd7    amp_good bad    vss    vss sg13_lv_nmos w=0.15u l=0.13u
 XMgd8    amp_good pd     vss    vss sg13_lv_nmos w=0.15u l=0.13u
+XMgd9    good_3  pdb     vdd    vdd sg13_lv_pmos w=0.15u l=0.5u   $ power-down clamp, as XMnr7
 
 * ------------------------------------------------------------------------------
 * wire load
