@@ -298,3 +298,13 @@ covers it. Findings whose part is not built yet stand in signoff/pending.
        the AGC's zero and every filter capacitor with f0, which brings the
        banks to some 90,000 um2. The band's design is not written yet.
      - signoff/pending (band_100k_to_1m)
+   * - 25
+     - serious
+     - A peak under 1.5 uA before READY cannot be met while GROW ends through
+       the synchroniser, 2 to 3 clocks after amp_near, against a growth of up
+       to 2e6 per second. An analog release of GROW by amp_near with a small
+       kick was run on a copy of the design and brought the peak to 1.2 to
+       2.9 uA, but it cost a typical mismatch sample its amplitude after READY,
+       so it was not adopted. The note on the output peak before READY gives
+       the runs.
+     - signoff/pending (wake_peak); the osc bench and ready_mm print the peak

@@ -38,32 +38,32 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     parameter real    tail_ratio = 3.0        from (0:inf);  // pair tail per tail input
 
     // ---- core, from the osc_core AC benches ---------------------------------------
-    parameter real    r1         = 5.089e+04  from (0:inf);  // p1 to ground
-    parameter real    cp1        = 8.947e-14  from [0:inf);  // p1 node
-    parameter real    alpha1     = 0.9814     from (0:inf);  // conveyor 1, w to p and n
-    parameter real    tauw1      = 2.439e-09  from [0:inf);  // conveyor 1 lag
-    parameter real    c1         = 3.019e-12  from (0:inf);  // n1 node
-    parameter real    g1         = 4.097e-07  from [0:inf);  // n1 node
-    parameter real    c2         = 2.99e-12   from (0:inf);  // p2 node, through rz2
-    parameter real    rz2        = 2893.0     from (0:inf);
+    parameter real    r1         = 5.512e+04  from (0:inf);  // p1 to ground
+    parameter real    cp1        = 9.314e-14  from [0:inf);  // p1 node
+    parameter real    alpha1     = 0.9805     from (0:inf);  // conveyor 1, w to p and n
+    parameter real    tauw1      = 2.473e-09  from [0:inf);  // conveyor 1 lag
+    parameter real    c1         = 3.015e-12  from (0:inf);  // n1 node
+    parameter real    g1         = 3.184e-07  from [0:inf);  // n1 node
+    parameter real    c2         = 2.972e-12   from (0:inf);  // p2 node, through rz2
+    parameter real    rz2        = 4716       from (0:inf);
     parameter real    cp2        = 0.0        from [0:inf);  // p2 node, direct (the bench folds it into c2)
-    parameter real    g2         = 1.356e-07  from [0:inf);  // p2 node
-    parameter real    alpha2     = 0.9719     from (0:inf);  // conveyor 2, w to p
-    parameter real    tauw2      = 4.17e-09   from [0:inf);  // conveyor 2 lag
-    parameter real    gm1        = 1.962e-05  from (0:inf);  // MCBTA1 at itail1
-    parameter real    tau1       = 8.085e-09  from [0:inf);  // MCBTA1 excess lag
+    parameter real    g2         = 1.556e-07  from [0:inf);  // p2 node
+    parameter real    alpha2     = 0.9697     from (0:inf);  // conveyor 2, w to p
+    parameter real    tauw2      = 3.424e-09   from [0:inf);  // conveyor 2 lag
+    parameter real    gm1        = 1.968e-05  from (0:inf);  // MCBTA1 at itail1
+    parameter real    tau1       = 7.926e-09  from [0:inf);  // MCBTA1 excess lag
     parameter real    gm2        = 1.941e-05  from (0:inf);  // MCBTA2 at tail2_ref
     parameter real    tail2_ref  = 9.877e-07  from (0:inf);
-    parameter real    gm2_exp    = 0.6147     from (0:2); // gm2 against tail current
-    parameter real    tau2       = 7.505e-09  from [0:inf);  // MCBTA2 excess lag
-    parameter real    kout_i     = 1.003      from (0:inf);  // iout_i per MCBTA2 loop current
-    parameter real    kout_q     = 1.0        from (0:inf);  // iout_q per MCBTA1 loop current
+    parameter real    gm2_exp    = 0.6144     from (0:2); // gm2 against tail current
+    parameter real    tau2       = 7.556e-09  from [0:inf);  // MCBTA2 excess lag
+    parameter real    kout_i     = 2.006      from (0:inf);  // iout_i per MCBTA2 loop current
+    parameter real    kout_q     = 1.996        from (0:inf);  // iout_q per MCBTA1 loop current
     parameter real    ghold      = 1e-4       from (0:inf);  // precharge switches
 
     // ---- detector, from the amp_detector bench --------------------------------------
     parameter real    amp0       = 1.0e-6     from (0:inf);  // output amplitude of vdet0
-    parameter real    vdet0      = 0.2515     from (0:inf);
-    parameter real    kdet       = 2.53e+05   from (0:inf);  // vdet per A of amplitude
+    parameter real    vdet0      = 0.2507     from (0:inf);
+    parameter real    kdet       = 2.533e+05   from (0:inf);  // vdet per A of amplitude
     parameter real    tdet       = 8.838e-08  from (0:inf);  // vdet pole
     parameter real    tcmp1      = 1.26e-06   from (0:inf);  // comparator filter poles
     parameter real    tcmp2      = 9.311e-07  from (0:inf);
