@@ -20,6 +20,14 @@ sets the frequency and gm2 the amplitude condition. A constant-gm beta multiplie
 rppd makes every transconductance track 1/R, so the frequency follows 1/(R C)
 without trim.
 
+The loop runs at half the output amplitude. Each output (iout_i from MCBTA2,
+iout_q from MCBTA1) is two z copies in parallel, while the loop copies and each
+detector input are one copy, so the pairs and the class-A conveyors carry 0.5 uA of
+signal when the outputs give 1 uA. R1 is 57 kOhm (rppd, 0.5 by 108 um), which makes
+|I/Q| = 1/sqrt(gm1 R1) equal to 1, and C2's series zero is 5 kOhm (0.5 by 9.5 um)
+against the lag of OTA2 and of the drawn wiring. MCBTA2 has no n copy, so n2, held
+at p1's level by six R1 units, carries no signal current.
+
 An amplitude detector rectifies copies of both outputs and compares them with a
 reference derived from the 1 uA iref input. An AGC error amplifier integrates the
 difference on cmim with an rppd zero and trims MCBTA2's tail current, at a fast
@@ -43,9 +51,9 @@ All analog devices are sg13_lv, on vdda from 1.08 to 1.32 V, from -40 to 85 C.
             ^                                                   |
    pd, clk -+-> por, wake_sequencer (dvdd) ----------------------+--> ready, timeout
 
-The figures in this datasheet come from one sign-off run, ``signoff run`` of
-signoff/osc_core.toml and signoff/quadosc.toml on commit 1d6b74e on an 8-core
-host, unless a paragraph names another run. In that run osc_core is its extracted
+The figures in this datasheet come from the sign-off run of commit fc82b0d
+(``make check``, which runs ``signoff run`` on signoff/osc_core.toml and
+signoff/quadosc.toml, on an 8-core host), unless a paragraph names another run. In that run osc_core is its extracted
 layout (capacitance only) in every whole-circuit and core bench, the other analog
 blocks are their schematics, and the sequencer runs in Icarus through d_cosim.
 signoff's own table calls these figures "on the schematic", because every block
@@ -135,10 +143,13 @@ hysteresis and both held low while iref is below about 0.27 uA.
 If READY has not risen 100 us after a release, timeout rises and stays until pd, and
 the sequencer presets the AGC and kicks again. A pd pulse shorter than a clock period
 resets the sequencer at once. Figure 1 shows the first wake-up of the osc bench at
-typ. READY rises 20.1 to 21.0 us after each of the osc bench's three
-releases at typ, 36.0 to 38.1 us at slow and 22.6 to 23.0 us at fast, against 50 us.
-The kick drives the outputs to about 4.7 uA peak, the fast AGC then pulls them back,
-and from READY on the envelope stays within 3.5 % of its settled value.
+typ. READY rises 27.6 to 28.6 us after each of the osc bench's three releases at
+typ, 27.1 to 27.6 us at slow and 27.1 to 27.5 us at fast, against 50 us. Before
+READY the outputs overshoot after the kick and the growth phase, to 9.3 to 9.6 uA
+peak at typ, 6.0 to 6.3 uA at slow and 12.9 to 13.0 uA at fast (the osc bench's
+largest output before READY, wake_peak_ua). The fast AGC then pulls them back, and
+from READY on the envelope stays within 1.6 % of its settled value. The overshoot
+is an open item (Section 10).
 
 .. figure:: plots/wakeup.png
 
@@ -164,7 +175,34 @@ and cmim wcs) and fast (ff, 1.32 V, 85 C, rppd and cmim bcs). Amplitude, frequen
 quadrature error, THD and supply current are taken over the 10 us before the +10 %
 iref step of the osc bench, and the amplitude after READY over every whole cycle from
 READY to the next event. idd_active is judged at typ alone, where the specification
-states it; the values at the other corners are printed only.
+states it; the values at the other corners are printed only (39.5 uA at slow and
+78.2 uA at fast).
+
+The osc bench also prints the second and third harmonics and the mean of each output
+over the settled window, given in the following table. The class-A conveyors make
+most of the second harmonic and the pairs the third, and the slow corner has the
+most of both because of its temperature rather than its headroom (note THD at fast
+from the conveyor inputs, attempts 4 to 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - H2 (%), I and Q
+     - H3 (%), I and Q
+     - Mean (uA), I and Q
+   * - typ
+     - 0.41, 0.70
+     - 0.52, 0.59
+     - +0.088, +0.028
+   * - slow
+     - 0.78, 1.27
+     - 0.54, 0.67
+     - +0.164, +0.061
+   * - fast
+     - 0.30, 0.56
+     - 0.44, 0.46
+     - -0.053, -0.036
 
 Figure 2 shows both outputs at typ over four cycles, and Figure 3 their spectrum.
 Figure 4 shows the frequency and quadrature error over the corners.
@@ -193,32 +231,54 @@ quadrature error, and loop_start, trim_low and trim_high hold the zero-phase loo
 of every sample in GROW and at both ends of the AGC's range, so that every sample
 starts and the AGC can reach the oscillation condition from both sides. ready_mm runs
 the whole circuit on 5 samples at typ and at slow from a release to 8 us past READY.
-In the run, quad_mm read -1.72 and -0.90 degrees (mean less and plus 3 sigma) at typ.
-Every pair_ac sample held its loop rows, the worst being 1.23 in GROW, 0.83 at the
-lowest trim and 1.25 at the highest, all at slow. ready_mm read 24.1 to 35.6 us at typ
-and 25.6 to 58.1 us at slow, where sample 4 misses the 50 us limit; ready_mm_amp read
-4.9 to 8.3 % at typ and 4.3 to 10.2 % at slow, where sample 5 misses the 10 % limit.
-Both stay on the pending list (Section 10).
+The quad_mm band (mean less and plus 3 sigma) in the run is given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean - 3 sigma (deg)
+     - Mean + 3 sigma (deg)
+   * - typ
+     - 0.59
+     - 1.33
+   * - slow
+     - 1.13
+     - 2.16
+   * - fast
+     - -0.36
+     - 0.26
+
+Every pair_ac sample held its loop rows, the worst being 1.22 in GROW, 0.84 at the
+lowest trim and 1.24 at the highest, all at slow. Every ready_mm sample met both
+rows. READY rose 25.1 to 32.6 us after the release at typ and 22.1 to 35.6 us at
+slow, against 50 us, and ready_mm_amp read 2.3 to 7.4 % at typ and 1.7 to 6.9 % at
+slow, against 10 %.
 
 Each block's shortest bench ran once at six crossing corners between the signed-off
 ones (slow hot, fast cold at 1.08 V, R and C wcs hot and bcs cold, both supplies
-apart), and the whole circuit on supply ramps of 1 us and 100 us with pd low, by
-``make crossings`` on commit 7edd461's design. Every row that a block bench judges was
-met there, the loop's zero-phase frequency spanned 0.787 to 1.164 MHz, and READY
-stayed low until a normal wake-up had finished on every ramp. The AGC has changed
-since (its drawn ripple capacitor is gone, the note AGC phase margin at the fast
-speed); its crossing runs were not repeated. doc/crossings.rst has the runs.
+apart), and the whole circuit on supply ramps of 1 us and 100 us with pd low, by the
+script of ``make crossings`` on commit fc82b0d. Every row that a block bench judges
+was met at every crossing, the pd bench included, which now finds its operating
+point at every one of them. The loop's zero-phase frequency spanned 0.784 to
+1.162 MHz, READY stayed low until a normal wake-up had finished on every ramp, and
+no run failed. doc/crossings.rst has the runs.
 
 6 Power-down
 ============
 
-With pd high every current path is off and the outputs are high impedance. The pd
-bench holds the whole circuit in power-down with dvdd at 1.08 and 1.32 V.
-It read 159.3 nA at fast (ff, 1.32 V, 85 C) with dvdd at either
-end, against 200 nA. The pd bench finds no operating point at slow with dvdd at 1.08 V (the
-transient operating point stops on a time step too small); idd_pd is judged at fast
-alone, where the specification states it, so this does not bear on the row, and it
-stays on the pending list. iref is sunk in every state and is not counted.
+With pd high every current path is off and the outputs are high impedance. The
+logic stack nodes of the detector and the AGC that would float in power-down are
+clamped (near_2 and good_3 of the detector to vdd, pr_n and fs_n of the AGC to vss),
+so that the operating point of the pd bench is defined. The pd bench holds the whole
+circuit in power-down with dvdd at 1.08 and 1.32 V. In the run it read 146.9 nA at
+fast (ff, 1.32 V, 85 C) with dvdd at either end, against 200 nA. idd_pd is judged at
+fast alone, where the specification states it, so the run holds no other corner.
+The pd bench now finds its operating point at every corner. A separate run of it
+at typ and slow on the same design (``signoff sim`` of commit fe02ffe) read 4.2 nA
+at typ and 0.18 nA at slow with dvdd at either end, and it solved at all six
+crossing corners (Section 5). iref is sunk in every state and is not counted.
 
 7 Layout
 ========
@@ -227,15 +287,16 @@ osc_core (the two MCBTAs with C1, C2, R1 and the n2 reference) is drawn by
 layout/osc_core.py with KLayout's PCells of the kit: common-centroid input pairs,
 mirrors and copy groups with dummies, R1 among the n2 reference units, C1 and C2 side
 by side, guard rings and substrate ties, ports on metal. It holds 129 devices in
-126.7 by 260.6 um (33,009 um2). In the same run its own configuration passed DRC
-with 0 errors, LVS with a match and the layout fault (a crossed input pair, caught by
-LVS), and core_quad on the extraction read -1.32, -0.09 and -2.53 degrees at typ, slow and fast. The project's own check of the
-kit's LU.b rule and the wide-metal spacing rules (``make rules``) finds 0
+132.2 by 268.1 um (35,444 um2). In the same run its own configuration passed DRC
+with no violation, LVS with 129 devices and 16 ports matched and the layout fault
+(a crossed input pair, caught by LVS), and core_quad on the extraction read 0.97,
+2.54 and -0.67 degrees at typ, slow and fast. The project's own check of the kit's
+LU.b rule and the wide-metal spacing rules, run by ``make check``, found 0
 violations. Figure 5 is the layout.
 
 .. figure:: osc_core_layout.png
 
-   Figure 5. osc_core layout, 126.7 x 260.6 um (``make layout-png``).
+   Figure 5. osc_core layout, 132.2 x 268.1 um (``make layout-png``).
 
 The other analog blocks and the sequencer are not drawn yet, so the macro's area is
 not stated.
@@ -257,13 +318,18 @@ an AC run of the loop gain.
 The model bench (benches/model.py) takes every parameter from block benches run at
 the same corner through the sign-off's netlist: cgm_bias into its consumers' port
 diodes; AC runs of the extracted osc_core that drive w1, p1 and p2 in turn at the
-loop's zero-phase frequency; a transient of amp_detector on quadrature inputs; the
-agc block's transconductance, admittance at vc and V-to-I. The model then wakes with
+loop's zero-phase frequency, with MCBTA1's loop current read from its detector
+copy (the loop copy sits on n1, and the detector copy is of the same size); a
+transient of amp_detector on quadrature inputs; the agc block's transconductance,
+admittance at vc and V-to-I. The model then wakes with
 the sequencer in d_cosim, and quadosc on transistors runs from a release to 12 us past
 READY. model_freq compares the two frequencies over the cycles of RUN. For agc_pm the
 envelope plant (growth rate per tail current and the amplitude's own compression) is
 read from two runs of the model with the tail held 5 % above and below its settled
 value, and the loop gain of quadosc_agc_loop gives the phase margin at each speed.
+The growth rate is read from the growing run up to its first swing above the
+window, and the decay rate from the decaying run's last swing above it on. The
+model's defaults in model/quadosc.va follow the model bench at typ.
 
 The run gave the figures below. The normal speed is the one held in RUN, the fast
 one the one used in TRIM.
@@ -279,41 +345,45 @@ one the one used in TRIM.
      - agc_pm fast (deg)
      - Crossover normal, fast (kHz)
    * - typ
-     - 0.9607
-     - 0.9454
-     - 1.63
-     - 79.4
-     - 54.7
-     - 85.6, 280.4
+     - 0.9671
+     - 0.9398
+     - 2.91
+     - 71.7
+     - 52.0
+     - 88.2, 283.6
    * - slow
-     - 0.8015
-     - 0.7860
-     - 1.97
-     - 85.5
-     - 63.7
-     - 54.5, 189.5
+     - 0.8072
+     - 0.7890
+     - 2.30
+     - 73.6
+     - 47.7
+     - 95.9, 300.4
    * - fast
-     - 1.1391
-     - 1.1179
-     - 1.89
-     - 75.9
-     - 58.9
-     - 79.6, 258.4
+     - 1.1450
+     - 1.1070
+     - 3.43
+     - 68.9
+     - 56.3
+     - 81.9, 262.2
 
-The model runs above the transistors by 1.6 to 2.0 % at every corner. Its wake-up
-timing is looser: READY came 33.6, 32.6 and 20.6 us after release on the model
-against 20.1, 38.1 and 22.6 us on transistors in the same runs, because the kick and
-the recovery from it are large-signal events that the model's tanh pairs and
+The model runs above the transistors by 2.3 to 3.4 % at every corner. The fast
+speed at slow has the least phase margin, 2.7 degrees above the 45 degree limit.
+The model wakes 4.0 to 4.5 us early: READY came 23.6, 23.1 and 22.6 us after the
+release on the model against 27.6, 27.6 and 27.1 us on transistors at typ, slow and
+fast in the same runs (wake_model_us and wake_tran_us), because the kick and the
+recovery from it are large-signal events that the model's tanh pairs and
 first-order lags follow only roughly. The model serves the AGC loop and the
 sequencer's bench; a wake-up time that matters is taken from transistors.
 
 The wake-up sweeps (``make sweeps``) run the model bench at the three corners and at
 typ with vdda at 1.08 and 1.32 V, and then wake the model with the sequencer at dvdd
 1.08 and 1.32 V, every bias current scaled by 0.8, 1.0 and 1.2, and iref at 0.9, 1.0
-and 1.1 uA, 90 runs on commit 1d6b74e. Every run met the wake-up limits: READY
-came 20.6 to 43.1 us after the release and the amplitude at READY was within -6.8 to
-+3.6 % of its final value, which followed iref from 0.84 to 1.10 uA. The table is in
-doc/model_sweeps.rst.
+and 1.1 uA. ``make sweeps`` was not rerun on this design, so its table
+(doc/model_sweeps.rst) and the figures here are from the 90 runs on commit 1d6b74e's
+design, before the core ran at half the output amplitude. There every run met the
+wake-up limits: READY came 20.6 to 43.1 us after the release and the amplitude at
+READY was within -6.8 to +3.6 % of its final value, which followed iref from 0.84
+to 1.10 uA.
 
 9 Sequencer
 ===========
@@ -325,8 +395,8 @@ while running, and the timeout with iref open and its re-kick. An Icarus test dr
 unknown and random inputs through four resets and counts unknown outputs. The stock
 OpenROAD flow (``make flow``, flow/) places and routes it at the kit's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate on a
-2 MHz clock, and each corner is timed again on the routed layout. In the run the testbench passed all 42 of its checks,
-the reset test found no unknown output in 7,392 samples over 121 cycles of RUN and 58
+2 MHz clock, and each corner is timed again on the routed layout. In the run the
+testbench passed all 42 of its checks, the reset test found no unknown output in 7,392 samples over 121 cycles of RUN and 58
 of timeout, and the routed sequencer had setup slack of 399.26 and 399.69 ns and hold
 slack of 0.281 and 0.118 ns at slow and fast, with no routing, antenna, slew,
 capacitance or fanout violation. The setup slack is set by the input and output
@@ -337,32 +407,65 @@ does not cover them; the flow's own KLayout DRC and LVS were not run.
 10 Unmet and open items
 =======================
 
-Three rows are missed, and each stands on signoff/pending with its figure and reason.
+Every row of the specification and of the project is met in the run, and the two
+stretch rows that are missed (quad_mm_fine and thd_low) stand for project budgets
+below. The open items are on signoff/pending and are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 60
+   :widths: 18 30 52
 
-   * - Row
+   * - Item
      - Figure in the run
      - Reason
-   * - thd
-     - 2.89 % on iout_q at slow
-     - HD3 of the all-pass stage: at slow, p1 and n1 swing down to about 0.15 V
-       and leave the NMOS cascodes of the conveyor copies in triode. Three attempts
-       are recorded in the note THD at fast from the conveyor inputs; they mended
-       fast and typ. The ripple capacitor's removal from the AGC added 0.09 points.
-   * - ready_mm
-     - 58.1 us on slow sample 4
-     - The late slow samples were not split by a diagnostic run. The cause found
-       at typ earlier (DC on a detector copy holding the comparators' input below
-       the amp_good window) was mended by the detector's input servo; the note
-       Late READY under mismatch has those runs.
-   * - ready_mm_amp
-     - 10.2 % on slow sample 5
-     - Core I/Q imbalance, AGC offset and ripple on vdet, split in the note Output
-       amplitude after READY under mismatch.
+   * - wake_peak
+     - 9.3 to 9.6 uA at typ, 6.0 to 6.3 uA at slow, 12.9 to 13.0 uA at fast
+       (osc bench); 8.5 to 10.5 uA at typ and 5.2 to 7.0 uA at slow (ready_mm)
+     - Largest output before READY against the project's budget of 1.5 uA, so its
+       row is not added. GROW ends 2 to 3 clocks after amp_near, while the kicked
+       envelope grows fast. An analog release of GROW brought it to 1.2 to 2.2 uA
+       on a copy of the design but cost one typical ready_mm sample 11.5 % of
+       amplitude after READY, so it was not adopted (note Output peak before READY).
+   * - four_phase_outputs
+     - not built
+     - The specification names four-phase outputs (iout_ib, iout_qb and the phase4
+       input) as later work.
+   * - band_100k_to_1m
+     - not built
+     - The specification names a tunable band from 100 kHz to 1 MHz as later work.
 
-The pd bench finds no operating point at slow with dvdd at 1.08 V, outside the rows
-(Section 6). The other analog blocks and the sequencer are not drawn, so no extracted
-figure covers them and the macro has no outline yet.
+The project's budgets are met in part. The following table gives each budget with
+its figure in the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Budget
+     - Figure in the run
+     - Status
+   * - THD under 0.5 %, H2 and H3 each under 0.3 %
+     - 0.59 to 1.48 % (thd_low), worst on iout_q at slow; H2 0.30 to 1.27 %,
+       H3 0.44 to 0.67 %
+     - not met
+   * - 3-sigma quadrature band inside 1.5 degrees
+     - mean plus 3 sigma 2.16 degrees at slow (quad_mm_fine)
+     - not met
+   * - idd_active under 52 uA at typ, so that the four-phase copies fit
+     - 56.7 uA
+     - not met
+   * - Output peak before READY at most 1.5 uA
+     - 6.0 to 13.0 uA (wake_peak above)
+     - not met
+   * - Quadrature error within 1 degree at every corner
+     - 0.27, 0.83 and -0.84 degrees (quad_fine)
+     - met
+   * - I/Q imbalance under 3 %
+     - 0.35 to 0.88 % (iq_imbalance)
+     - met
+   * - Wake-up under 45 us on every ready_mm sample
+     - 22.1 to 35.6 us
+     - met
+
+The other analog blocks and the sequencer are not drawn, so no extracted figure
+covers them and the macro has no outline yet.

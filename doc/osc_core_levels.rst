@@ -94,3 +94,9 @@ The table predates the level-shifted conveyor input. With it the conveyor inputs
 sit higher: w1 at 0.404, 0.351 and 0.304 V and w2 at 0.403, 0.350 and 0.304 V at
 slow, typ and fast (pair_ac operating points on the schematic, from the runs of the
 note on THD at fast), while the bottom devices keep the levels above.
+
+The table also predates the core at half the output amplitude (two copies per
+output, R1 of 57 kOhm). In the sign-off run of commit fc82b0d the osc bench, with
+the extracted core oscillating at its settled amplitude, read the following means
+over 40 to 50 us (p1_v, n1_v and n2_v): p1 at 0.320, 0.229 and 0.411 V, n1 at
+0.321, 0.228 and 0.413 V, and n2 at 0.322, 0.232 and 0.411 V at typ, slow and fast.

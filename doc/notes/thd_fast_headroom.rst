@@ -234,7 +234,7 @@ the drawn wiring. The osc bench on the extracted core (``signoff sim`` of commit
 Figure              typ             slow            fast
 ==================  ==============  ==============  ==============
 THD (%), I and Q    0.75, 0.97      1.05, 1.48      0.59, 0.75
-amp (uA), I and Q   1.019, 1.011    1.008, 0.999    0.969, 0.965
+amp (uA), I and Q   1.011, 1.019    0.999, 1.008    0.965, 0.969
 I/Q imbalance (%)   0.78            0.88            0.35
 quad (deg)          0.27            0.83            -0.84
 freq (MHz)          0.940           0.789           1.107

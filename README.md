@@ -52,41 +52,43 @@ The macro has the following pins.
 doc/datasheet.rst is the datasheet: every row at each corner with its limit,
 margin and source, the wake-up, mismatch and crossings, power-down, the layout, the
 behavioural model and the sequencer, with plots made by doc/plots.py. Its figures
-come from one sign-off run of commit 1d6b74e (`signoff run` of both
-configurations on this machine, an 8-core host), in which osc_core is its extracted
-layout (C only) in every whole-circuit and core bench and the other analog blocks
-are schematics; signoff's table calls these figures "on the schematic" for that
-reason. The main figures of that run are below (corners typ, slow, fast).
+come from the sign-off run of commit fc82b0d (`make check`, with `signoff run` of
+both configurations, on this machine, an 8-core host), in which osc_core is its
+extracted layout (C only) in every whole-circuit and core bench and the other
+analog blocks are schematics; signoff's table calls these figures "on the
+schematic" for that reason. Both configurations ended SIGNOFF PASS with every row
+met; the stretch rows quad_mm_fine and thd_low, which gate nothing, are missed.
+The main figures of that run are below (corners typ, slow, fast).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| freq (MHz) | 0.6 to 1.4 | 0.945 | 0.786 | 1.118 |
-| amp (uA, I and Q) | 0.8 to 1.2 (0.9 to 1.1 at typ) | 1.014, 0.977 | 1.017, 0.946 | 0.968, 0.933 |
-| quad (deg) | -3 to 3 | -1.66 | -1.16 | -2.68 |
-| thd (%, I and Q) | at most 2 | 0.77, 1.39 | 1.50, 2.89 (missed) | 0.71, 1.13 |
-| wake (us) | at most 50 | 20.1 to 21.0 | 36.0 to 38.1 | 22.6 to 23.0 |
-| idd_active (uA) | at most 60 at typ | 55.4 | | |
-| idd_pd (nA) | at most 200 at fast | | | 159.3 |
-| model_freq (%) | -5 to 5 | 1.63 | 1.97 | 1.89 |
-| agc_pm (deg, normal and fast) | at least 45 | 79.4, 54.7 | 85.5, 63.7 | 75.9, 58.9 |
-| ready_mm (us, 5 samples) | at most 50 | 24.1 to 35.6 | 25.6 to 58.1 (missed) | |
+| freq (MHz) | 0.6 to 1.4 | 0.940 | 0.789 | 1.107 |
+| amp (uA, I and Q) | 0.8 to 1.2 (0.9 to 1.1 at typ) | 1.011, 1.019 | 0.999, 1.008 | 0.965, 0.969 |
+| iq_imbalance (%) | at most 3 | 0.78 | 0.88 | 0.35 |
+| quad (deg) | -3 to 3 | 0.27 | 0.83 | -0.84 |
+| quad_mm (deg, mean less and plus 3 sigma) | -3 to 3 | 0.59 to 1.33 | 1.13 to 2.16 | -0.36 to 0.26 |
+| thd (%, I and Q) | at most 2 | 0.75, 0.97 | 1.05, 1.48 | 0.59, 0.75 |
+| wake (us) | at most 50 | 27.6 to 28.6 | 27.1 to 27.6 | 27.1 to 27.5 |
+| idd_active (uA) | at most 60 at typ | 56.7 | | |
+| idd_pd (nA) | at most 200 at fast | | | 146.9 |
+| model_freq (%) | -5 to 5 | 2.91 | 2.30 | 3.43 |
+| agc_pm (deg, normal and fast) | at least 45 | 71.7, 52.0 | 73.6, 47.7 | 68.9, 56.3 |
+| ready_mm (us, 5 samples) | at most 50 | 25.1 to 32.6 | 22.1 to 35.6 | |
+| ready_mm_amp (%, 5 samples) | at most 10 | 2.3 to 7.4 | 1.7 to 6.9 | |
 
 The sequencer's testbench passes its 42 checks and its reset test finds no unknown
 output; the routed sequencer has no violation and its worst slack is 0.118 ns (hold
-at fast). osc_core's own configuration passes DRC, LVS and core_quad (-1.32, -0.09,
--2.53 degrees). The run took 12 min 26 s of wall time and 67.8 CPU-minutes of user
-time for the two configurations.
+at fast). osc_core's own configuration passes DRC, LVS and core_quad (0.97, 2.54,
+-0.67 degrees). `make check` took 21 min 14 s of wall time and 78.6 CPU-minutes of
+user time (4714 s), building the layout, running pytest and the rule check and
+both configurations. The wall time was taken on a shared machine, as a crossing
+run and another worker's jobs ran beside it.
 
-CI (`.ci/run` on a clean clone of commit a8794f5 with an empty HOME, alone on this
-machine) exited 0 in 844 s of wall time and 74.9 CPU-minutes of user time on 8
+CI (`.ci/run` on a clean clone of commit fe02ffe with an empty HOME, alone on this
+machine) exited 0 in 909 s of wall time and 76.5 CPU-minutes of user time on 8
 cores, within the 30 minutes and 80 CPU-minutes that CI aims at. It ended SIGNOFF
-PASS on osc_core and SIGNOFF OPEN on quadosc, every failed item being on the pending
-list, and its figures equal the datasheet run's (agc_pm at fast differs in the
-fifth digit). The osc bench takes about 8.7 CPU-minutes a corner, ready_mm about
-2.2 a sample and the model bench about 2 a corner, which its fault runs again;
-on a machine half as fast every bench stays inside its time-out by a factor of
-about 2. Commits after a8794f5 change documents, the pending list, the flow bench's
-time-out and one unused line of the model bench.
+PASS on both configurations, and every figure it printed equals the run above.
+Commits after fe02ffe change documents only.
 
 ## 4 Use
 
@@ -102,9 +104,9 @@ requirements.txt), the gm/ID tables of sizing/gmid.py and the layout of osc_core
 (build/gds/osc_core.gds).
 
 ```
-make typ            # the whole circuit at the typical corner (osc bench)
+make typ            # the layout, then the whole circuit at the typical corner (osc bench)
 make check          # pytest, the own rule check, signoff run on each configuration, the pending list
-make bench BENCH=pair_ac CORNER=slow
+make bench BENCH=pair_ac CORNER=slow   # the layout, then one bench at one corner
 make layout-png     # doc/osc_core_layout.png from the drawn core
 make plots RUN=build/signoff/quadosc   # the datasheet's plots from a sign-off run
 make sweeps         # wake-up sweeps of the model over supplies, bias and iref, outside CI
@@ -128,22 +130,32 @@ The sources are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: mcbta, osc_core, cgm_bias, amp_detector, agc, level_shifter, por, and the top level quadosc |
+| spice/ | one hand-written subcircuit a block: mcbta.spice (the subcircuits mcbta, mcbta_n and mcbta_z: the MCBTA core, its conveyor copy into n, used by MCBTA1 alone, and an output copy), osc_core, cgm_bias, amp_detector, agc, level_shifter, por, and the top level quadosc |
 | layout/ | osc_core.py (the drawing of the core), plot.py (its picture), rule_check.py (LU.b and wide-metal spacing) |
 | rtl/ | wake_sequencer.sv, its d_cosim wrapper and the make rules of its Icarus image |
 | model/ | quadosc.va, the Verilog-A model of the macro and of its AGC loop in the envelope domain |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of the sequencer |
-| benches/ | plain ngspice decks; the model bench (model.py and its decks in benches/model/); the sequencer's testbench, reset test and flow script; the wake-up sweeps; the crossing configuration and script; the pair_ac starting-guess generator |
+| benches/ | plain ngspice decks; tools.py, shared by the command benches for tool runs, compiles and fatal log lines; the model bench (model.py and its decks in benches/model/); the sequencer's testbench, reset test and flow script; the wake-up sweeps; the crossing configuration and script; the pair_ac starting-guess generator |
 | meas/ | Python measurement of the osc bench (zero crossings, I/Q phase, per-cycle envelope, spectrum, THD) |
 | sizing/ | gm/ID tables built in ngspice |
 | tests/ | pytest tests of meas, the plots, the sequencer and the rule check; tests/cases holds the generators of the garbled raw files and of the rule-check layouts, which each test session writes afresh; tests/faults the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet with its plots (doc/plots, made by doc/plots.py) and its row table (datasheet_rows.rst, made by doc/datasheet_tables.py), the model sweeps, the design review table, the crossing runs, the core's DC levels, the layout picture and a note on each design failure |
+| doc/ | the datasheet with its plots (doc/plots, made by doc/plots.py) and its row table (datasheet_rows.rst, made by doc/datasheet_tables.py), the model sweeps, the design review table, the crossing runs, the core's DC levels, the layout picture, and in doc/notes a note on each design failure and its attempts (among them THD, the detector copies, the pd bench's operating point and the output peak before READY) |
 
 ## 6 Open items
 
-Three rows are missed in the run of commit 1d6b74e, each on signoff/pending with its
-figure: THD at slow (2.89 % on iout_q, after three recorded attempts that mended
-fast), and on one of the five whole-circuit mismatch samples at slow the wake-up
-(58.1 us) and the amplitude after READY (10.2 %). The pd bench finds no operating
-point at slow with dvdd at 1.08 V, outside CI. CI prints signoff/pending.
+Every row is met in the run of commit fc82b0d. signoff/pending, which CI prints,
+holds three items:
+
+- wake_peak: the largest output before READY in the run's osc bench is 9.3 to
+  9.6 uA at typ, 6.0 to 6.3 uA at slow and 12.9 to 13.0 uA at fast against the
+  project's budget of 1.5 uA, so its row is not added. An analog release of GROW
+  was tried on a copy of the design and not adopted (doc/notes/wake_peak.rst).
+- four_phase_outputs: not built; the specification names them as later work.
+- band_100k_to_1m: the tunable band from 100 kHz to 1 MHz is not built either.
+
+The project's budgets for THD under 0.5 % (0.59 to 1.48 %, row thd_low), the
+3-sigma quadrature band inside 1.5 degrees (2.16 degrees at slow, row quad_mm_fine)
+and idd_active under 52 uA at typ (56.7 uA) are not met. Quadrature within 1 degree
+at every corner (quad_fine), I/Q imbalance under 3 % and wake-up under 45 us on
+every ready_mm sample are met.
