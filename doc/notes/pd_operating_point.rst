@@ -11,8 +11,8 @@ Cause
 -----
 
 In power-down every bias branch is off, and at ss and -40 C an off device carries
-well under 1 fA. A node whose every neighbour is off then has a conductance to the
-rails far below ngspice's gmin of 1 pS, so Newton is left with a nearly singular
+a few fA or less. A node whose every neighbour is off then has a conductance to the
+rails down to a fraction of a fS, far below ngspice's gmin of 1 pS, so Newton is left with a nearly singular
 matrix and the result of gmin stepping turns on rounding. The same circuit
 converged or failed on changes that do not touch its DC solution: at commit
 3195dde, where the AGC's ripple capacitor has gone, the bench solved through
@@ -21,7 +21,8 @@ node shunt of 100 TOhm.
 
 The conductance of each node was estimated from how far it moved when every node
 got 1 TOhm to ground (``.option rshunt`` in a private copy of the slow deck, never
-in the bench). The nodes that were clamped are listed in the following table.
+in the bench). The nodes that were clamped are listed in the following table, with
+their levels at slow before the change.
 
 ==============  ==============================  =============  ==============
 Node            Between                         Level, V       Conductance
@@ -96,3 +97,10 @@ fast     1.32       159.3        160.5
 
 At fast (1.32 V, 85 C), where idd_pd is judged against 200 nA, the clamps add
 1.2 nA. At ef945e2 the slow run with dvdd at 1.08 V gave no figure.
+
+The same bench at the crossing corners slow_dvdd_high and slow_hot with dvdd at
+1.08 V (``signoff sim benches/crossings.toml pd``, commit 58a67cf) solved too and
+read 0.1777 and 10.83 nA. With the clamps the osc bench at typ gives the figures of
+the sign-off run of 1d6b74e to the digits printed there (0.945 MHz, wake 20.1 to
+21.0 us, idd_active 55.4 uA), and bias_start reads at most 1.13 us (slow) against
+5 us at every corner.
