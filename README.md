@@ -82,7 +82,7 @@ at fast). osc_core's own configuration passes DRC, LVS and core_quad (0.97, 2.54
 -0.67 degrees). `make check` took 21 min 14 s of wall time and 78.6 CPU-minutes of
 user time (4714 s), building the layout, running pytest and the rule check and
 both configurations. The wall time was taken on a shared machine, as a crossing
-run and another worker's jobs ran beside it.
+run and other simulations ran beside it.
 
 CI (`.ci/run` on a clean clone of commit fe02ffe with an empty HOME, alone on this
 machine) exited 0 in 909 s of wall time and 76.5 CPU-minutes of user time on 8
