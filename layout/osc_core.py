@@ -171,7 +171,7 @@ def copy_group(k, order):
     for c in set(order.split()) - {"A", "B", "C", "d"}:
         letters[c] = x + c.lower() + ".mzn1"
         cascodes[c] = x + c.lower() + ".mzn2"
-    return order, letters, order, cascodes
+    return letters, cascodes
 
 
 # Each MCBTA has its own column of the floorplan, its conveyor on the left and its
@@ -183,8 +183,10 @@ GROUP = 21.0
 # The copy or mirror whose drain net moves the quadrature most sits innermost: the
 # w2 copy in MCBTA1, the gp2 and gb2 legs in MCBTA2. Each output has two copies
 # (Q and R, I and J) and each detector copy (D) is one.
-ORDER1, GA1, CASCODE1, GA1C = copy_group(1, "d A B C F Q R W D D W R Q F C B A d")
-ORDER2, GA2, CASCODE2, GA2C = copy_group(2, "d F I J A B C D D C B A J I F d")
+ORDER1 = "d A B C F Q R W D D W R Q F C B A d"
+ORDER2 = "d F I J A B C D D C B A J I F d"
+GA1, GA1C = copy_group(1, ORDER1)
+GA2, GA2C = copy_group(2, ORDER2)
 
 ROWS = [
     # C1 and C2 side by side beside the resistors, CR above C1, the shift resistors
@@ -208,9 +210,9 @@ ROWS = [
         seg(ORDER2 + " OA OB d", at=X2 + GROUP, **GA2)]),
     ("nmos_cascode", "nmos", [
         seg("d W P N N P W d", at=X1, W="x1.mwd2", P="x1.mpk2", N="x1n.mnk2"),
-        seg(CASCODE1, at=X1 + GROUP, **GA1C),
+        seg(ORDER1, at=X1 + GROUP, **GA1C),
         seg("d d P W W P d d", at=X2, W="x2.mwd2", P="x2.mpk2"),
-        seg(CASCODE2, at=X2 + GROUP, **GA2C)]),
+        seg(ORDER2, at=X2 + GROUP, **GA2C)]),
     ("pmos_tail", "pmos", [
         seg("d T T T D D T T T O d", well="vdd", at=X1, T="x1.mt", D="x1.mtd", O="x1.mto"),
         seg("d A B B A d", well="x1_tail", A="x1.ma", B="x1.mb"),
