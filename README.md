@@ -145,7 +145,7 @@ The sources are laid out as follows.
 ## 6 Open items
 
 Every row is met in the run of commit fc82b0d. signoff/pending, which CI prints,
-holds three items:
+holds six items:
 
 - wake_peak: the largest output before READY in the run's osc bench is 9.3 to
   9.6 uA at typ, 6.0 to 6.3 uA at slow and 12.9 to 13.0 uA at fast against the
@@ -154,8 +154,10 @@ holds three items:
 - four_phase_outputs: not built; the specification names them as later work.
 - band_100k_to_1m: the tunable band from 100 kHz to 1 MHz is not built either.
 
-The project's budgets for THD under 0.5 % (0.59 to 1.48 %, row thd_low), the
-3-sigma quadrature band inside 1.5 degrees (2.16 degrees at slow, row quad_mm_fine)
-and idd_active under 52 uA at typ (56.7 uA) are not met. Quadrature within 1 degree
+- thd_budget, quad_mm_budget and idd_active_budget: the project's budgets for THD
+  under 0.5 % (0.59 to 1.48 %, row thd_low), the 3-sigma quadrature band inside
+  1.5 degrees (2.16 degrees at slow, row quad_mm_fine) and idd_active under 52 uA
+  at typ (56.7 uA) are not met.
+ Quadrature within 1 degree
 at every corner (quad_fine), I/Q imbalance under 3 % and wake-up under 45 us on
 every ready_mm sample are met.
