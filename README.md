@@ -153,11 +153,10 @@ holds six items:
   was tried on a copy of the design and not adopted (doc/notes/wake_peak.rst).
 - four_phase_outputs: not built; the specification names them as later work.
 - band_100k_to_1m: the tunable band from 100 kHz to 1 MHz is not built either.
-
 - thd_budget, quad_mm_budget and idd_active_budget: the project's budgets for THD
   under 0.5 % (0.59 to 1.48 %, row thd_low), the 3-sigma quadrature band inside
   1.5 degrees (2.16 degrees at slow, row quad_mm_fine) and idd_active under 52 uA
   at typ (56.7 uA) are not met.
- Quadrature within 1 degree
-at every corner (quad_fine), I/Q imbalance under 3 % and wake-up under 45 us on
-every ready_mm sample are met.
+
+Quadrature within 1 degree at every corner (quad_fine), I/Q imbalance under 3 % and
+wake-up under 45 us on every ready_mm sample are met.
