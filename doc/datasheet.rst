@@ -34,7 +34,9 @@ difference on cmim with an rppd zero and trims MCBTA2's tail current, at a fast
 speed during wake-up and a normal speed once READY is asserted. A SystemVerilog
 sequencer on the digital supply runs power-down, bias start, a kick, growth, trim
 and READY, and flags a timeout. Every control crosses between the supplies through a
-level shifter, and a power-on reset on dvdd holds the sequencer during a supply ramp.
+level shifter, and a power-on reset on dvdd holds the sequencer during the first
+supply ramp. After dvdd has collapsed and returns, it can fail to fire, so pd must be
+held high while dvdd comes back.
 All analog devices are sg13_lv, on vdda from 1.08 to 1.32 V, from -40 to 85 C.
 
 ::
@@ -82,7 +84,8 @@ The macro has the following pins.
      - common ground
    * - pd
      - input
-     - power-down, high is off; also the sequencer's asynchronous reset
+     - power-down, high is off; also the sequencer's asynchronous reset; hold high
+       while dvdd ramps after a supply loss
    * - clk
      - input
      - sequencer clock, 2 MHz; needed for wake-up, READY and the timeout

@@ -256,7 +256,8 @@ The corners were closed on the shortest bench that shows each case.
 A fourth reading covered the plan's later work (margin on the open rows,
 four-phase outputs, the 100 kHz to 1 MHz band and the drawn macro) against the
 landed design. Each finding is given with what was done and the run or test that
-covers it. Findings whose part is not built yet stand in signoff/pending.
+covers it. Findings whose part is not built yet stand in signoff/pending. Row 26
+came later, from runs of the power-on reset after a supply loss.
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +309,9 @@ covers it. Findings whose part is not built yet stand in signoff/pending.
        so it was not adopted. The note on the output peak before READY gives
        the runs.
      - signoff/pending (wake_peak); the osc bench and ready_mm print the peak
+   * - 26
+     - serious
+     - After dvdd collapses and returns, the power-on reset can fail to fire:
+       the falling edge leaves x below ground until junction leakage lifts
+       it. The datasheet now asks for pd held high while dvdd returns.
+     - datasheet Sections 1 and 2; comment in spice/por.spice

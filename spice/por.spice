@@ -4,9 +4,11 @@
 * por follows the slope of dvdd, not its level: while dvdd rises, the current of CR
 * through the diode MND, copied by MNX, holds y low against MPU. Once dvdd is flat, x
 * decays through MND and por falls some microseconds later. The fall then turns MPU off
-* and clamps x, so the cell holds its state with no current and ignores later supply
-* dips until dvdd collapses. At power-up CR lifts x with dvdd, so MNX holds y low from
-* the first tenths of a volt and the cell starts in reset.
+* and clamps x, so the cell holds its state with no current. At the first power-up CR
+* lifts x with dvdd, so MNX holds y low from the first tenths of a volt and the cell
+* starts in reset. When dvdd collapses, its falling edge drives x below ground through
+* CR, and x creeps back only by junction leakage; until it has leaked back, a return
+* of dvdd may not fire the cell, so pd must be held high while dvdd comes back.
 .subckt por dvdd vss por
 
 * ---- slope sensor -------------------------------------------------------------
