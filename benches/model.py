@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-from meas import raw, signal  # noqa: E402
+from meas import agc_fast, raw, signal  # noqa: E402
 import tools  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -48,7 +48,7 @@ class Run:
         deck.write_text(text)
         log = f"{name}.log"
         text = tools.run(["ngspice", "-b", deck.name], self.folder / log, TOOL_MINUTES, cwd=self.folder,
-                         scan=True)
+                         scan=True, errors=self.folder / f"{name}.err")
         printed = {}
         for line in text.splitlines():
             match = VALUE.match(line)
@@ -128,6 +128,10 @@ def detector_bench(run, base, bias, core):
         "tcmp1": ycmp.imag / (omega_cmp * ycmp.real),
         "tcmp2": hin.imag / omega_cmp,
     }
+    # vref's pole, from its node admittance at 100 kHz
+    frequency, (zref,) = complex_columns(run.table("ac_vref.txt"))
+    yref = 1 / at(frequency, zref, 1e5)
+    detector["tref"] = yref.imag / (omega_cmp * yref.real)
     if detector["kdet"] <= 0 or detector["vref"] <= 0:
         raise BenchError(f"detector: no gain or no reference ({detector})")
     return detector
@@ -151,11 +155,17 @@ def agc_bench(run, base, bias, detector):
     zero = int(np.argmin(np.abs(shift)))
     slope = (trim[zero + 1] - trim[zero - 1]) / (shift[zero + 1] - shift[zero - 1])
 
-    # OTA at each speed: current into vc per volt of vref - vdet
-    gma = {}
+    # OTA at each speed: current into vc per volt of vref - vdet, and its lag as
+    # two equal poles that give the phase it shows at 100 kHz
+    gma, tota = {}, {}
+    omega_ota = 2 * math.pi * 1e5
     for speed in ("slow", "fast"):
         frequency, (current,) = complex_columns(run.table(f"ac_gma_{speed}.txt"))
         gma[speed] = -current[0].real
+        lag = -np.angle(at(frequency, current, 1e5) / current[0])
+        if not 0 <= lag < math.pi / 2:
+            raise BenchError(f"agc: the OTA's phase at 100 kHz at {speed} speed is {-math.degrees(lag):.1f} degrees")
+        tota[speed] = 2 * math.tan(lag / 2) / omega_ota
     # network at vc: admittance seen by VF, whose current flows out of vc
     frequency, (current,) = complex_columns(run.table("ac_vc.txt"))
     admittance = -current
@@ -176,6 +186,8 @@ def agc_bench(run, base, bias, detector):
         "gt": slope,
         "gma_slow": gma["slow"],
         "gma_fast": gma["fast"],
+        "tota_slow": tota["slow"],
+        "tota_fast": tota["fast"],
         "ima_slow": 0.5 * (abs(printed["ima_slow"]) + abs(printed["imb_slow"])),
         "ima_fast": 0.5 * (abs(printed["ima_fast"]) + abs(printed["imb_fast"])),
         "goa": max(low.real, 0.0),
@@ -282,8 +294,8 @@ def core_bench(run, base, bias, agc):
 
 MODEL_KEYS = ["itail1", "ifix2", "igrow2", "ikick", "r1", "cp1", "alpha1", "tauw1", "c1", "g1", "c2", "rz2",
               "g2", "alpha2", "tauw2", "gm1", "tau1", "gm2", "tail2_ref", "gm2_exp", "tau2", "kout_i", "kout_q",
-              "vdet0", "kdet", "tdet", "tcmp1", "tcmp2", "kref", "gma_slow", "gma_fast", "ima_slow", "ima_fast",
-              "goa", "rz", "ci", "cp", "gt", "itrim_pre", "itrim_max"]
+              "vdet0", "kdet", "tdet", "tcmp1", "tcmp2", "kref", "tref", "gma_slow", "gma_fast", "tota_slow",
+              "tota_fast", "ima_slow", "ima_fast", "goa", "rz", "ci", "cp", "gt", "itrim_pre", "itrim_max"]
 
 
 def model_card(parameters, vlogic, extra=None):
@@ -429,13 +441,20 @@ def main():
         loop = {"amp0": AMP0, "growth": growth, "compress": compress, "itrim0": itrim0,
                 "vdet0": parameters["vdet0"], "kdet": parameters["kdet"], "tdet": parameters["tdet"],
                 "vref": parameters["kref"] * 1e-6, "gma_slow": parameters["gma_slow"],
-                "gma_fast": parameters["gma_fast"], "goa": parameters["goa"], "rz": parameters["rz"],
+                "gma_fast": parameters["gma_fast"], "tota_slow": parameters["tota_slow"],
+                "tota_fast": parameters["tota_fast"], "goa": parameters["goa"], "rz": parameters["rz"],
                 "ci": parameters["ci"], "cp": parameters["cp"], "gt": parameters["gt"],
                 "itrim_pre": parameters["itrim_pre"], "itrim_max": parameters["itrim_max"], "fast": fast}
         card = " ".join(f"{key}={value:.6g}" for key, value in loop.items())
         run.deck(f"agc_loop_{speed}", "agc_loop.sp", dict(common, params=card))
         shutil.copy(folder / "agc_loop.txt", folder / f"agc_loop_{speed}.txt")
         margins[speed] = phase_margin(run, f"agc_loop_{speed}.txt")
+
+    # ---- the agc_fast bench's timeline on the model ----------------------------------------
+    # Its figures stand beside those of the agc_fast bench on transistors at the
+    # same corner.
+    run.deck("model_fast", "model_fast.sp", dict(common, params=model_card(parameters, dvdd)))
+    model_fast = agc_fast.analyse(raw.read(folder / "agc_fast.raw", agc_fast.TRACES))
 
     # ---- transistors: quadosc from a release to settled RUN ----------------------------------
     run.deck("quadosc_tran", "quadosc_tran.sp", dict(base, stdcells=f"{pdk}/{STDCELLS}", tstop=TRAN_STOP,
@@ -460,6 +479,9 @@ def main():
     print(f"agc_crossover_khz = {margins['normal'][1] / 1e3:.2f}")
     print(f"agc_crossover_khz = {margins['fast'][1] / 1e3:.2f}")
     print(f"wake_model_us = {(model_ready - 2e-6) * 1e6:.3f}")
+    for line in model_fast:
+        if not line.startswith("#"):
+            print(f"model_{line}")
     print(f"wake_tran_us = {(tran_ready - 2e-6) * 1e6:.3f}")
     return 0
 
@@ -467,6 +489,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (tools.ToolError, raw.RawFileError, signal.SignalError, KeyError) as error:
+    except (tools.ToolError, raw.RawFileError, signal.SignalError, agc_fast.MeasureError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

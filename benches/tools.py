@@ -1,6 +1,7 @@
 # ==============================================================================
 # tools.py  tool runs and compiles of the command benches
 # ==============================================================================
+import os
 import re
 import shutil
 import subprocess
@@ -21,15 +22,18 @@ class ToolError(Exception):
     """A tool could not run, failed or logged a fatal line."""
 
 
-def run(command, log, minutes, cwd=None, env=None, scan=False):
-    """Run command with stdout and stderr in log; return the log's text."""
+def run(command, log, minutes, cwd=None, env=None, scan=False, errors=None):
+    """Run command with stdout and stderr in log, or stderr in errors where that
+    is given, so that a note on stderr cannot split a printed line; return the
+    text of log."""
     name = Path(command[0]).name
     if shutil.which(command[0]) is None:
         raise ToolError(f"{name} is not on the path")
-    with open(log, "w") as handle:
+    with open(log, "w") as handle, open(errors or os.devnull, "w") as error_handle:
         try:
             done = subprocess.run(command, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=60 * minutes)
+                                  stderr=error_handle if errors else subprocess.STDOUT,
+                                  timeout=60 * minutes)
         except subprocess.TimeoutExpired as expired:
             raise ToolError(f"{name} ran past {minutes} minutes, see {log}") from expired
         except OSError as error:
@@ -39,9 +43,10 @@ def run(command, log, minutes, cwd=None, env=None, scan=False):
 
     text = Path(log).read_text(errors="replace")
     if scan:
-        for line in text.splitlines():
-            if FATAL.search(line):
-                raise ToolError(f"{Path(log).name}: {line.strip()}")
+        for path in (log, errors) if errors else (log,):
+            for line in Path(path).read_text(errors="replace").splitlines():
+                if FATAL.search(line):
+                    raise ToolError(f"{Path(path).name}: {line.strip()}")
     return text
 
 

@@ -185,6 +185,20 @@ def cycle_envelope(time, wave_i, wave_q, min_cycles=1):
     return Envelope(start=start, end=end, value=value)
 
 
+def sliding_envelope(time, wave_i, wave_q, period, instants):
+    """Envelope sqrt(var I + var Q) over one period centred on each instant.
+
+    A window of one whole period takes out the ripple of the harmonics and of
+    any imbalance between I and Q, so a slow change of the amplitude shows alone.
+    """
+    time, (wave_i, wave_q) = _check(time, wave_i, wave_q)
+    instants = np.asarray(instants, dtype=float)
+    start, end = instants - period / 2, instants + period / 2
+    if period <= 0 or np.any(start < time[0]) or np.any(end > time[-1]):
+        raise SignalError("the sliding window leaves the data")
+    return np.sqrt(_variance_between(time, wave_i, start, end) + _variance_between(time, wave_q, start, end))
+
+
 # ---- uniform resampling over whole cycles --------------------------------------
 
 def _resample(time, waves, crossings):

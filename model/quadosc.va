@@ -16,18 +16,19 @@
 // quadosc_model  oscillator, detector, comparators, AGC and bias
 // ==============================================================================
 // The defaults are the typ corner as the model bench extracted it (signoff sim
-// of the model bench at typ, AGC without its drawn ripple capacitor); the bench
-// passes each corner's own values on the model card.
+// of the model bench at typ on this design); the bench passes each corner's own
+// values on the model card, all but tlag, which no bench measures.
 module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good);
     inout pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
     electrical pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout_q, amp_near, amp_good;
 
     // oscillator states; z1, z2 and the conveyor copies w1c, w2c in uA
     electrical p1, n1, p2, c2z, z1, z2, w1c, w2c, bias_on;
-    // detector, comparator filter and comparator states
-    electrical vdet, vcmp, cmp_in, near_s, low_s, high_s;
-    // AGC integrator, and its trim current in uA for probing
-    electrical vc, cap, trim;
+    // detector, reference, comparator filter and comparator states
+    electrical vdet, vrf, vcmp, cmp_in, near_s, low_s, high_s;
+    // AGC: the OTA's lagged output in nA, the integrator, its trim current in uA for
+    // probing, and the trim path's lag in uA
+    electrical ota1, ota2, vc, cap, trim, lag1, lag2;
 
     // ---- bias, from the cgm_bias bench ------------------------------------------
     parameter real    itail1     = 1.003e-06  from (0:inf);  // MCBTA1 tail input
@@ -68,6 +69,7 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     parameter real    tcmp1      = 1.26e-06   from (0:inf);  // comparator filter poles
     parameter real    tcmp2      = 9.311e-07  from (0:inf);
     parameter real    kref       = 2.5e+05    from (0:inf);  // vref per A of iref
+    parameter real    tref       = 2.628e-07  from [0:inf);  // vref pole
     parameter real    iref_floor = 0.275e-6   from [0:inf);  // no comparator output below
     parameter real near_on    = 0.855, near_off = 0.845;
     parameter real low_on     = 0.955, low_off  = 0.945;
@@ -76,18 +78,25 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     parameter real    rin        = 10e3       from (0:inf);  // iref pin
 
     // ---- AGC, from the agc bench ---------------------------------------------------
-    parameter real    gma_slow   = 1.927e-07  from (0:inf);  // OTA, normal speed
-    parameter real    gma_fast   = 7.044e-07  from (0:inf);  // OTA, fast speed
-    parameter real    ima_slow   = 1.743e-08  from (0:inf);  // OTA current limits
-    parameter real    ima_fast   = 6.366e-08  from (0:inf);
-    parameter real    goa        = 1.479e-10  from [0:inf);  // OTA output
-    parameter real    rz         = 2.026e+06  from (0:inf);  // zero resistor
+    parameter real    gma_slow   = 1.952e-07  from (0:inf);  // OTA, normal speed
+    parameter real    gma_fast   = 2.602e-07  from (0:inf);  // OTA, fast speed
+    parameter real    tota_slow  = 1.725e-07  from [0:inf);  // OTA lag, normal speed
+    parameter real    tota_fast  = 1.701e-07  from [0:inf);  // OTA lag, fast speed
+    parameter real    ima_slow   = 1.766e-08  from (0:inf);  // OTA current limits
+    parameter real    ima_fast   = 2.35e-08   from (0:inf);
+    parameter real    goa        = 1.725e-10  from [0:inf);  // OTA output
+    parameter real    rz         = 2.028e+06  from (0:inf);  // zero resistor
     parameter real    ci         = 4.349e-12  from (0:inf);  // integrating capacitor
-    parameter real    cp         = 1.457e-13  from (0:inf);  // ripple capacitor
+    parameter real    cp         = 1.406e-13  from (0:inf);  // ripple capacitor
     parameter real    gt         = 2.907e-06  from (0:inf);  // V-to-I slope at the preset
     parameter real    itrim_pre  = 4.862e-07  from (0:inf);  // trim at the preset
     parameter real    itrim_max  = 1.62e-06   from (0:inf);  // trim range
     parameter real    gsw        = 1e-4       from (0:inf);  // preset switches
+    // Lag from the trim current to the envelope that no block bench shows (the
+    // detector's and the core's envelope response), as two poles of tlag / 2.
+    // Set at typ so that the model's fast-speed ringing and step match the
+    // agc_fast bench on transistors (note The AGC's fast speed on transistors).
+    parameter real    tlag       = 0.3e-6     from [0:inf);
 
     // ---- sweeps and logic ---------------------------------------------------------
     parameter real    bias_scale = 1.0        from (0:inf);  // every bias current
@@ -98,7 +107,7 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     real itail2, gm2_now, itl1, itl2, i1, i2, iw;
     real amp, ii, iq, vref_now, floor_ok;
     real near_thr, low_thr, high_thr;
-    real gma, ima, iota, trim_k, trim_vs, itrim;
+    real gma, ima, iota, tota, trim_k, trim_vs, itrim;
 
     analog begin
         // ---- control inputs -----------------------------------------------------
@@ -118,9 +127,13 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
         trim_vs = itrim_max * trim_k / ((1.0 + trim_k) * (1.0 + trim_k) * gt);
         itrim   = itrim_max / (1.0 + trim_k * exp(-V(vc) / trim_vs));
         I(trim) <+ V(trim) - 1e6 * itrim;
+        I(lag1) <+ V(lag1) - V(trim);
+        I(lag1) <+ ddt(0.5 * tlag * V(lag1));
+        I(lag2) <+ V(lag2) - V(lag1);
+        I(lag2) <+ ddt(0.5 * tlag * V(lag2));
 
         // ---- tail currents and transconductances --------------------------------------
-        itail2  = bias_scale * (ifix2 + grow_on * igrow2 + itrim) + dtail2;
+        itail2  = bias_scale * (ifix2 + grow_on * igrow2 + 1e-6 * V(lag2)) + dtail2;
         itail2  = max(itail2, 1e-12);
         gm2_now = gm2 * pow(itail2 / tail2_ref, gm2_exp);
         itl1    = tail_ratio * itail1 * bias_scale;
@@ -170,7 +183,9 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
         I(cmp_in) <+ ddt(tcmp2 * V(cmp_in));
 
         I(iref) <+ V(iref) / rin;
-        vref_now = kref * V(iref) / rin;
+        I(vrf) <+ V(vrf) - kref * V(iref) / rin;
+        I(vrf) <+ ddt(tref * V(vrf));
+        vref_now = V(vrf);
         floor_ok = `STEP(V(iref) / rin - iref_floor, 0.02 * iref_floor + 1e-12);
 
         // ---- comparators with hysteresis ------------------------------------------------
@@ -190,8 +205,11 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
         // ---- AGC error amplifier, integrating on ci with the rz zero ------------------------
         gma  = gma_slow + fast_on * (gma_fast - gma_slow);
         ima  = ima_slow + fast_on * (ima_fast - ima_slow);
+        tota = tota_slow + fast_on * (tota_fast - tota_slow);
         iota = run_on * ima * tanh(gma * (vref_now - V(vdet)) / ima);
-        I(vc)      <+ -iota + goa * V(vc) + ddt(cp * V(vc));
+        I(ota1)    <+ V(ota1) - 1e9 * iota + 0.5 * tota * ddt(V(ota1));
+        I(ota2)    <+ V(ota2) - V(ota1) + 0.5 * tota * ddt(V(ota2));
+        I(vc)      <+ -1e-9 * V(ota2) + goa * V(vc) + ddt(cp * V(vc));
         I(vc, cap) <+ V(vc, cap) / rz;
         I(cap)     <+ ddt(ci * V(cap));
         I(vc)      <+ gsw * (1.0 - run_on) * V(vc);
@@ -209,39 +227,49 @@ endmodule
 module quadosc_agc_loop(trim_in, trim_out, amp_out);
     inout trim_in, trim_out, amp_out;
     electrical trim_in, trim_out, amp_out;
-    electrical amp, vdet, vc, cap;
+    electrical amp, lag1, lag2, vdet, ota1, ota2, vc, cap;
 
     parameter real    amp0       = 1.0e-6;
-    parameter real    growth     = 1.872e+12;             // 1/s of envelope per A of tail input
-    parameter real    compress   = 1.214e+11;             // 1/s per A of amplitude above amp0
-    parameter real    itrim0     = 5.331e-07;             // trim at the oscillation condition
-    parameter real    vdet0      = 0.2515;
-    parameter real    kdet       = 2.53e+05;
+    parameter real    growth     = 2.164e+12;             // 1/s of envelope per A of tail input
+    parameter real    compress   = 4.775e+10;             // 1/s per A of amplitude above amp0
+    parameter real    itrim0     = 4.225e-07;             // trim at the oscillation condition
+    parameter real    vdet0      = 0.2507;
+    parameter real    kdet       = 2.533e+05;
     parameter real    tdet       = 8.838e-08;
     parameter real    vref       = 0.25;
-    parameter real    gma_slow   = 1.927e-07;
-    parameter real    gma_fast   = 7.044e-07;
-    parameter real    goa        = 1.479e-10;
-    parameter real    rz         = 2.026e+06;
+    parameter real    gma_slow   = 1.952e-07;
+    parameter real    gma_fast   = 2.602e-07;
+    parameter real    tota_slow  = 1.725e-07;
+    parameter real    tota_fast  = 1.701e-07;
+    parameter real    goa        = 1.725e-10;
+    parameter real    rz         = 2.028e+06;
     parameter real    ci         = 4.349e-12;
-    parameter real    cp         = 1.457e-13;
+    parameter real    cp         = 1.406e-13;
     parameter real    gt         = 2.907e-06;
     parameter real    itrim_pre  = 4.862e-07;
     parameter real    itrim_max  = 1.62e-06;
+    parameter real    tlag       = 0.3e-6;               // as in quadosc_model
     parameter integer fast       = 0          from [0:1];
 
-    real gma, trim_k, trim_vs, itrim;
+    real gma, tota, trim_k, trim_vs, itrim;
 
     analog begin
         // amplitude in uA about amp0
-        I(amp) <+ ddt(V(amp)) - 1e6 * amp0 * (growth * (1e-6 * V(trim_in) - itrim0) - compress * 1e-6 * V(amp));
+        I(lag1) <+ V(lag1) - V(trim_in);
+        I(lag1) <+ ddt(0.5 * tlag * V(lag1));
+        I(lag2) <+ V(lag2) - V(lag1);
+        I(lag2) <+ ddt(0.5 * tlag * V(lag2));
+        I(amp) <+ ddt(V(amp)) - 1e6 * amp0 * (growth * (1e-6 * V(lag2) - itrim0) - compress * 1e-6 * V(amp));
         V(amp_out) <+ V(amp);
 
         I(vdet) <+ V(vdet) - (vdet0 + kdet * 1e-6 * V(amp));
         I(vdet) <+ ddt(tdet * V(vdet));
 
-        gma = fast ? gma_fast : gma_slow;
-        I(vc)      <+ -gma * (vref - V(vdet)) + goa * V(vc) + ddt(cp * V(vc));
+        gma  = fast ? gma_fast : gma_slow;
+        tota = fast ? tota_fast : tota_slow;
+        I(ota1)    <+ V(ota1) - 1e9 * gma * (vref - V(vdet)) + 0.5 * tota * ddt(V(ota1));
+        I(ota2)    <+ V(ota2) - V(ota1) + 0.5 * tota * ddt(V(ota2));
+        I(vc)      <+ -1e-9 * V(ota2) + goa * V(vc) + ddt(cp * V(vc));
         I(vc, cap) <+ V(vc, cap) / rz;
         I(cap)     <+ ddt(ci * V(cap));
 

@@ -3,19 +3,17 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* copy stack: ten series devices at the diode's length
+* copy stack: five series devices at the diode's length
 * ------------------------------------------------------------------------------
+* Each finger copies 1/80 of the OTA diode. Ten series devices (1/160) put a
+* 20 um channel in each copy leg, whose lag took about 0.2 us from the AGC loop
+* (note The AGC's fast speed on transistors); five halve it.
 .subckt agc_copy_stack d g s b w=1u ng=2
 XM1  d   g  n1  b  sg13_lv_nmos w={w} l=2u ng={ng}
 XM2  n1  g  n2  b  sg13_lv_nmos w={w} l=2u ng={ng}
 XM3  n2  g  n3  b  sg13_lv_nmos w={w} l=2u ng={ng}
 XM4  n3  g  n4  b  sg13_lv_nmos w={w} l=2u ng={ng}
-XM5  n4  g  n5  b  sg13_lv_nmos w={w} l=2u ng={ng}
-XM6  n5  g  n6  b  sg13_lv_nmos w={w} l=2u ng={ng}
-XM7  n6  g  n7  b  sg13_lv_nmos w={w} l=2u ng={ng}
-XM8  n7  g  n8  b  sg13_lv_nmos w={w} l=2u ng={ng}
-XM9  n8  g  n9  b  sg13_lv_nmos w={w} l=2u ng={ng}
-XM10 n9  g  s   b  sg13_lv_nmos w={w} l=2u ng={ng}
+XM5  n4  g  s   b  sg13_lv_nmos w={w} l=2u ng={ng}
 .ends agc_copy_stack
 
 .subckt agc vdd vss pd agc_run agc_fast vdet vref ibias itrim
@@ -69,7 +67,7 @@ XMtlo    tail_g  pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMcso    cas_g   pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ------------------------------------------------------------------------------
-* OTA, symmetrical, output copies of 2/80 (normal) and 7.3/80 (fast)
+* OTA, symmetrical, output copies of 3/80 (normal) and 4/80 (fast)
 * ------------------------------------------------------------------------------
 * The pair runs at 0.25 uA a side so that its diode poles stay near 2 MHz.
 * Both legs are divided by the same NMOS stacks, so their ratio errors
@@ -86,24 +84,28 @@ XMd2     d2      d2       vss   vss sg13_lv_nmos w=8u l=2u ng=16
 XMd1o    d1c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMd2o    d2c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 
-* sink legs: copies of d1 in stacks of ten 2u devices, six fingers normal and
-* sixteen more in fast, so that the ratio keeps the diode's threshold.
+* sink legs: copies of d1 in stacks of five 2u devices, three fingers normal and
+* one more in fast, so that the ratio keeps the diode's threshold.
 * The core's envelope is a leaky integrator (about 8 us at 1 uA, 15 uA of
 * envelope per uA of itail2 at typ), so the proportional gain gm Rz sets the
-* share of each disturbance left to the slow integrator mode.
-XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=3u l=10u ng=6
-XSsn     sn_d    d1       vss   vss agc_copy_stack w=3u ng=6
-XMsfc    vc      d1c      sf_d  vss sg13_lv_nmos w=8u l=10u ng=16
-XSsf     sf_d    d1       sf_s  vss agc_copy_stack w=8u ng=16
+* share of each disturbance left to the slow integrator mode. The loop carries
+* about 0.3 us of lag that no block bench shows (the detector and the core's
+* envelope), so the fast speed crosses near 115 kHz and adds a third to the
+* normal gain; sixteen fingers of ten devices rang without end at ff, 1.32 V,
+* -40 C. The cascodes are 2 um long: at 10 um their channels added lag too.
+XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=1.5u l=2u ng=3
+XSsn     sn_d    d1       vss   vss agc_copy_stack w=1.5u ng=3
+XMsfc    vc      d1c      sf_d  vss sg13_lv_nmos w=0.5u l=2u ng=1
+XSsf     sf_d    d1       sf_s  vss agc_copy_stack w=0.5u ng=1
 XMsfs    sf_s    fast     vss   vss sg13_lv_nmos w=0.5u l=0.5u
 
 * source legs: the same copies of d2 into a PMOS mirror 1:1
-XMscc    sp      d2c      sc_d  vss sg13_lv_nmos w=3u l=10u ng=6
-XSsc     sc_d    d2       vss   vss agc_copy_stack w=3u ng=6
-XMscfc   sp      d2c      scf_d vss sg13_lv_nmos w=8u l=10u ng=16
-XSscf    scf_d   d2       scf_s vss agc_copy_stack w=8u ng=16
+XMscc    sp      d2c      sc_d  vss sg13_lv_nmos w=1.5u l=2u ng=3
+XSsc     sc_d    d2       vss   vss agc_copy_stack w=1.5u ng=3
+XMscfc   sp      d2c      scf_d vss sg13_lv_nmos w=0.5u l=2u ng=1
+XSscf    scf_d   d2       scf_s vss agc_copy_stack w=0.5u ng=1
 XMscfs   scf_s   fast     vss   vss sg13_lv_nmos w=0.5u l=0.5u
-XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=1u l=3u          $ 6 nA, pole near 0.5 MHz in normal speed
+XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=1u l=3u          $ 9 nA, pole near 0.5 MHz in normal speed
 XMsp     vc      sp       vdd   vdd sg13_lv_pmos w=1u l=3u
 XMspo    sp      pdb      vdd   vdd sg13_lv_pmos w=0.3u l=0.5u
 

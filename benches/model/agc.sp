@@ -43,7 +43,7 @@ wrdata dc_trim.txt i(vmt)
 * ---- OTA at normal speed ------------------------------------------------------------
 alter vf dc = 0
 alter @vdet[acmag] = 1
-ac dec 5 100 1k
+ac dec 10 100 1meg
 wrdata ac_gma_slow.txt real(i(vf)) imag(i(vf))
 alter vdet dc = ${vdet_low}
 op
@@ -57,7 +57,7 @@ print imb_slow
 * ---- OTA at fast speed -------------------------------------------------------------
 alter vfast dc = ${vdd}
 alter vdet dc = ${vref}
-ac dec 5 100 1k
+ac dec 10 100 1meg
 wrdata ac_gma_fast.txt real(i(vf)) imag(i(vf))
 alter vdet dc = ${vdet_low}
 op

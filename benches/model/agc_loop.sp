@@ -8,7 +8,9 @@ LDC   trim_out trim_in 1meg
 CIN   trim_in  drive   1
 VAC   drive    0       0 ac 1
 NLOOP trim_in trim_out amp agc_loop
-.model agc_loop quadosc_agc_loop(${params})
+* ngspice drops an OSDI model's first parameter when it follows the parenthesis
+* directly, hence the space
+.model agc_loop quadosc_agc_loop( ${params})
 
 .control
 pre_osdi ${osdi}

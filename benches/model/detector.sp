@@ -31,6 +31,7 @@ CVR   vref  0     10f
 * ---- AC drives for the poles -------------------------------------------------------
 IAD   0     vdet  0 ac 0
 IAC   0     xdet.vcmp 0 ac 0
+IAR   0     vref  0 ac 0
 
 .control
 set num_threads=1
@@ -52,5 +53,9 @@ alter @iad[acmag] = 0
 alter @iac[acmag] = 1
 ac dec 10 10k 10meg
 wrdata ac_vcmp.txt real(v(xdet.vcmp)) imag(v(xdet.vcmp)) real(v(xdet.cmp_in)) imag(v(xdet.cmp_in))
+alter @iac[acmag] = 0
+alter @iar[acmag] = 1
+ac dec 10 10k 10meg
+wrdata ac_vref.txt real(v(vref)) imag(v(vref))
 .endc
 .end

@@ -15,7 +15,9 @@ IREF  0     iref  ${iref}
 VOI   iout_i 0    0.5
 VOQ   iout_q 0    0.5
 NOSC  pd kick grow agc_run agc_fast hold iref iout_i iout_q near good quadosc
-.model quadosc quadosc_model(${params})
+* ngspice drops an OSDI model's first parameter when it follows the parenthesis
+* directly, hence the space
+.model quadosc quadosc_model( ${params})
 
 .control
 pre_osdi ${osdi}
