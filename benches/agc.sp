@@ -47,10 +47,7 @@ XCW1     itrim    0  cparasitic c=10f
 Irz      0        rz_0  0.1u
 XRrz1    rz_0     rz_1  0 rppd w=0.5u l=700u
 XRrz2    rz_1     rz_2  0 rppd w=0.5u l=700u
-XRrz3    rz_2     rz_3  0 rppd w=0.5u l=700u
-XRrz4    rz_3     rz_4  0 rppd w=0.5u l=700u
-XRrz5    rz_4     rz_5  0 rppd w=0.5u l=700u
-XRrz6    rz_5     0     0 rppd w=0.5u l=700u
+XRrz3    rz_2     0     0 rppd w=0.5u l=700u
 Irdet    0        rd_0  0.1u
 XRrd1    rd_0     rd_1  0 rppd w=0.5u l=646.02u
 XRrd2    rd_1     rd_2  0 rppd w=0.5u l=7.38u

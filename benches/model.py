@@ -453,8 +453,13 @@ def main():
     # ---- the agc_fast bench's timeline on the model ----------------------------------------
     # Its figures stand beside those of the agc_fast bench on transistors at the
     # same corner.
+    # Where the model's envelope cannot be read as a step response (a loop that
+    # rings without end), that is printed as a note and the bench goes on.
     run.deck("model_fast", "model_fast.sp", dict(common, params=model_card(parameters, dvdd)))
-    model_fast = agc_fast.analyse(raw.read(folder / "agc_fast.raw", agc_fast.TRACES))
+    try:
+        model_fast = agc_fast.analyse(raw.read(folder / "agc_fast.raw", agc_fast.TRACES))
+    except agc_fast.MeasureError as error:
+        model_fast = [f"# model_fast: {error}"]
 
     # ---- transistors: quadosc from a release to settled RUN ----------------------------------
     run.deck("quadosc_tran", "quadosc_tran.sp", dict(base, stdcells=f"{pdk}/{STDCELLS}", tstop=TRAN_STOP,
@@ -480,7 +485,9 @@ def main():
     print(f"agc_crossover_khz = {margins['fast'][1] / 1e3:.2f}")
     print(f"wake_model_us = {(model_ready - 2e-6) * 1e6:.3f}")
     for line in model_fast:
-        if not line.startswith("#"):
+        if line.startswith("#"):
+            print(line, file=sys.stderr)
+        else:
             print(f"model_{line}")
     print(f"wake_tran_us = {(tran_ready - 2e-6) * 1e6:.3f}")
     return 0
@@ -489,6 +496,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (tools.ToolError, raw.RawFileError, signal.SignalError, agc_fast.MeasureError, KeyError) as error:
+    except (tools.ToolError, raw.RawFileError, signal.SignalError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

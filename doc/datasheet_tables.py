@@ -19,6 +19,8 @@ SOURCE = {
     "loops": "extracted core",
     "pd": "extracted core",
     "ready_mm": "extracted core",
+    "wake": "extracted core",
+    "agc_fast": "extracted core",
     "bias_start": "schematic",
     "shifter": "schematic",
     "por_start": "schematic",

@@ -256,8 +256,9 @@ The corners were closed on the shortest bench that shows each case.
 A fourth reading covered the plan's later work (margin on the open rows,
 four-phase outputs, the 100 kHz to 1 MHz band and the drawn macro) against the
 landed design. Each finding is given with what was done and the run or test that
-covers it. Findings whose part is not built yet stand in signoff/pending. Row 26
-came later, from runs of the power-on reset after a supply loss.
+covers it. Findings whose part is not built yet stand in signoff/pending. Rows 26
+and 27 came later, from runs of the power-on reset after a supply loss and of
+the AGC's fast speed at the far crossings of the corners.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +316,11 @@ came later, from runs of the power-on reset after a supply loss.
        the falling edge leaves x below ground until junction leakage lifts
        it. The datasheet now asks for pd held high while dvdd returns.
      - datasheet Sections 1 and 2; comment in spice/por.spice
+   * - 27
+     - blocker
+     - The AGC's fast speed rang without end on transistors at ff, 1.32 V,
+       -40 C, and READY fell again at ss, 1.08 V, 85 C; the model lacked the
+       OTA's lag. Five-device copy stacks, one fast finger; the model reads
+       the OTA's and vref's lags.
+     - rows wake_ff_cold, wake_ss_hot, ready_once_ff_cold, ready_once_ss_hot,
+       agc_fast_grow_ring, agc_fast_ring and their ff, -40 C rows; agc_pm

@@ -78,24 +78,24 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     parameter real    rin        = 10e3       from (0:inf);  // iref pin
 
     // ---- AGC, from the agc bench ---------------------------------------------------
-    parameter real    gma_slow   = 1.952e-07  from (0:inf);  // OTA, normal speed
-    parameter real    gma_fast   = 2.602e-07  from (0:inf);  // OTA, fast speed
-    parameter real    tota_slow  = 1.725e-07  from [0:inf);  // OTA lag, normal speed
-    parameter real    tota_fast  = 1.701e-07  from [0:inf);  // OTA lag, fast speed
-    parameter real    ima_slow   = 1.766e-08  from (0:inf);  // OTA current limits
-    parameter real    ima_fast   = 2.35e-08   from (0:inf);
-    parameter real    goa        = 1.725e-10  from [0:inf);  // OTA output
-    parameter real    rz         = 2.028e+06  from (0:inf);  // zero resistor
-    parameter real    ci         = 4.349e-12  from (0:inf);  // integrating capacitor
-    parameter real    cp         = 1.406e-13  from (0:inf);  // ripple capacitor
+    parameter real    gma_slow   = 3.906e-07  from (0:inf);  // OTA, normal speed
+    parameter real    gma_fast   = 5.207e-07  from (0:inf);  // OTA, fast speed
+    parameter real    tota_slow  = 1.397e-07  from [0:inf);  // OTA lag, normal speed
+    parameter real    tota_fast  = 1.379e-07  from [0:inf);  // OTA lag, fast speed
+    parameter real    ima_slow   = 3.53e-08   from (0:inf);  // OTA current limits
+    parameter real    ima_fast   = 4.701e-08  from (0:inf);
+    parameter real    goa        = 4.065e-10  from [0:inf);  // OTA output
+    parameter real    rz         = 1.048e+06  from (0:inf);  // zero resistor
+    parameter real    ci         = 4.206e-12  from (0:inf);  // integrating capacitor
+    parameter real    cp         = 8.482e-14  from (0:inf);  // ripple capacitor
     parameter real    gt         = 2.907e-06  from (0:inf);  // V-to-I slope at the preset
     parameter real    itrim_pre  = 4.862e-07  from (0:inf);  // trim at the preset
     parameter real    itrim_max  = 1.62e-06   from (0:inf);  // trim range
     parameter real    gsw        = 1e-4       from (0:inf);  // preset switches
     // Lag from the trim current to the envelope that no block bench shows (the
     // detector's and the core's envelope response), as two poles of tlag / 2.
-    // Set at typ so that the model's fast-speed ringing and step match the
-    // agc_fast bench on transistors (note The AGC's fast speed on transistors).
+    // Set at typ on the agc_fast bench's transistors: the first fast speed's
+    // ringing and a later one's step (note The AGC's fast speed on transistors).
     parameter real    tlag       = 0.3e-6     from [0:inf);
 
     // ---- sweeps and logic ---------------------------------------------------------
@@ -231,20 +231,20 @@ module quadosc_agc_loop(trim_in, trim_out, amp_out);
 
     parameter real    amp0       = 1.0e-6;
     parameter real    growth     = 2.164e+12;             // 1/s of envelope per A of tail input
-    parameter real    compress   = 4.775e+10;             // 1/s per A of amplitude above amp0
-    parameter real    itrim0     = 4.225e-07;             // trim at the oscillation condition
+    parameter real    compress   = 4.738e+10;             // 1/s per A of amplitude above amp0
+    parameter real    itrim0     = 4.223e-07;             // trim at the oscillation condition
     parameter real    vdet0      = 0.2507;
     parameter real    kdet       = 2.533e+05;
     parameter real    tdet       = 8.838e-08;
     parameter real    vref       = 0.25;
-    parameter real    gma_slow   = 1.952e-07;
-    parameter real    gma_fast   = 2.602e-07;
-    parameter real    tota_slow  = 1.725e-07;
-    parameter real    tota_fast  = 1.701e-07;
-    parameter real    goa        = 1.725e-10;
-    parameter real    rz         = 2.028e+06;
-    parameter real    ci         = 4.349e-12;
-    parameter real    cp         = 1.406e-13;
+    parameter real    gma_slow   = 3.906e-07;
+    parameter real    gma_fast   = 5.207e-07;
+    parameter real    tota_slow  = 1.397e-07;
+    parameter real    tota_fast  = 1.379e-07;
+    parameter real    goa        = 4.065e-10;
+    parameter real    rz         = 1.048e+06;
+    parameter real    ci         = 4.206e-12;
+    parameter real    cp         = 8.482e-14;
     parameter real    gt         = 2.907e-06;
     parameter real    itrim_pre  = 4.862e-07;
     parameter real    itrim_max  = 1.62e-06;
