@@ -143,6 +143,22 @@ def agc_preset_bench(run, base, bias):
     return {"itrim_pre": abs(printed["itrim_pre"])}
 
 
+def vc_network(data):
+    """Conductance, Rz, Ci and the remaining capacitance at vc, from the
+    admittance seen by VF, whose current flows out of vc. Rz and Ci come from the
+    admittance at 100 kHz with the total capacitance taken out; higher up, the
+    resistor's own distributed capacitance shows."""
+    frequency, (current,) = complex_columns(data)
+    admittance = -current
+    low = admittance[0]
+    total = low.imag / (2 * math.pi * frequency[0])
+    omega = 2 * math.pi * 1e5
+    inverse = 1 / (at(frequency, admittance, 1e5) - low.real - 1j * omega * total)
+    ci = 1 / (omega * inverse.imag)
+    rz = 1 / (omega ** 2 * ci ** 2 * inverse.real)
+    return {"goa": max(low.real, 0.0), "rz": rz, "ci": ci, "cp": max(total - ci, 1e-15)}
+
+
 def agc_bench(run, base, bias, detector):
     values = dict(base, ibias_agc=bias["ibias_agc"], ifix2=bias["ifix2"], vref=detector["vref"],
                   vdet_low=detector["vref"] - 0.3, vdet_high=detector["vref"] + 0.3)
@@ -166,20 +182,10 @@ def agc_bench(run, base, bias, detector):
         if not 0 <= lag < math.pi / 2:
             raise BenchError(f"agc: the OTA's phase at 100 kHz at {speed} speed is {-math.degrees(lag):.1f} degrees")
         tota[speed] = 2 * math.tan(lag / 2) / omega_ota
-    # network at vc: admittance seen by VF, whose current flows out of vc
-    frequency, (current,) = complex_columns(run.table("ac_vc.txt"))
-    admittance = -current
-    low = admittance[0]
-    omega_low = 2 * math.pi * frequency[0]
-    total = low.imag / omega_low
-    # Rz and Ci from the admittance at 100 kHz with the total capacitance taken
-    # out; higher up, the resistor's own distributed capacitance shows.
-    omega = 2 * math.pi * 1e5
-    rest = at(frequency, admittance, 1e5) - low.real - 1j * omega * total
-    inverse = 1 / rest
-    ci = 1 / (omega * inverse.imag)
-    rz = 1 / (omega ** 2 * ci ** 2 * inverse.real)
-    cp = total - ci
+    # network at vc at each speed (the fast one shorts half of Rz)
+    network = {speed: vc_network(run.table(name)) for speed, name in (("slow", "ac_vc.txt"),
+                                                                        ("fast", "ac_vc_fast.txt"))}
+    ci = network["slow"]["ci"]
     agc = {
         "itrim_pre": abs(printed["itrim_pre"]),
         "itrim_max": float(np.max(trim)),
@@ -190,10 +196,12 @@ def agc_bench(run, base, bias, detector):
         "tota_fast": tota["fast"],
         "ima_slow": 0.5 * (abs(printed["ima_slow"]) + abs(printed["imb_slow"])),
         "ima_fast": 0.5 * (abs(printed["ima_fast"]) + abs(printed["imb_fast"])),
-        "goa": max(low.real, 0.0),
-        "rz": rz,
+        "goa": network["slow"]["goa"],
+        "rz": network["slow"]["rz"],
+        "rz_fast": network["fast"]["rz"],
         "ci": ci,
-        "cp": max(cp, 1e-15),
+        "cp": network["slow"]["cp"],
+        "cp_fast": network["fast"]["cp"],
     }
     if agc["gt"] <= 0 or agc["gma_slow"] <= 0 or agc["gma_fast"] <= agc["gma_slow"] or agc["ci"] <= 0:
         raise BenchError(f"agc: unexpected signs or sizes ({agc})")
@@ -295,7 +303,8 @@ def core_bench(run, base, bias, agc):
 MODEL_KEYS = ["itail1", "ifix2", "igrow2", "ikick", "r1", "cp1", "alpha1", "tauw1", "c1", "g1", "c2", "rz2",
               "g2", "alpha2", "tauw2", "gm1", "tau1", "gm2", "tail2_ref", "gm2_exp", "tau2", "kout_i", "kout_q",
               "vdet0", "kdet", "tdet", "tcmp1", "tcmp2", "kref", "tref", "gma_slow", "gma_fast", "tota_slow",
-              "tota_fast", "ima_slow", "ima_fast", "goa", "rz", "ci", "cp", "gt", "itrim_pre", "itrim_max"]
+              "tota_fast", "ima_slow", "ima_fast", "goa", "rz", "rz_fast", "ci", "cp", "cp_fast", "gt",
+              "itrim_pre", "itrim_max"]
 
 
 def model_card(parameters, vlogic, extra=None):
@@ -443,6 +452,7 @@ def main():
                 "vref": parameters["kref"] * 1e-6, "gma_slow": parameters["gma_slow"],
                 "gma_fast": parameters["gma_fast"], "tota_slow": parameters["tota_slow"],
                 "tota_fast": parameters["tota_fast"], "goa": parameters["goa"], "rz": parameters["rz"],
+                "rz_fast": parameters["rz_fast"], "cp_fast": parameters["cp_fast"],
                 "ci": parameters["ci"], "cp": parameters["cp"], "gt": parameters["gt"],
                 "itrim_pre": parameters["itrim_pre"], "itrim_max": parameters["itrim_max"], "fast": fast}
         card = " ".join(f"{key}={value:.6g}" for key, value in loop.items())

@@ -312,19 +312,24 @@ nodes n1 and p2 with finite transconductances and node conductances, R1 and its 
 capacitance at p1, C2 with its series zero, a first-order lag on each transconductance
 and on each conveyor, and pairs that steer at most their tail current. The detector
 acts on the continuous envelope sqrt(I^2 + Q^2) through its own pole, two comparator
-filter poles and the window comparators with hysteresis and the iref floor. The AGC
-drives the node vc through its transconductance at each speed, with the zero resistor,
-the integrating and the ripple capacitance, and a smooth V-to-I around its preset.
-A second module, quadosc_agc_loop, holds the same AGC around an envelope plant for
-an AC run of the loop gain.
+filter poles and the window comparators with hysteresis and the iref floor; vref
+follows iref through its own pole. The AGC drives the node vc through its
+transconductance at each speed, delayed by the OTA's own lag, with the zero
+resistor, the integrating and the ripple capacitance, and a smooth V-to-I around
+its preset. The trim current reaches MCBTA2's tail through a further lag, tlag,
+that stands for what no block bench shows (the detector's and the core's envelope
+response); it was set once, at typ, beside the agc_fast bench on transistors (note
+The AGC's fast speed on transistors). A second module, quadosc_agc_loop, holds the
+same AGC around an envelope plant for an AC run of the loop gain.
 
 The model bench (benches/model.py) takes every parameter from block benches run at
 the same corner through the sign-off's netlist: cgm_bias into its consumers' port
 diodes; AC runs of the extracted osc_core that drive w1, p1 and p2 in turn at the
 loop's zero-phase frequency, with MCBTA1's loop current read from its detector
 copy (the loop copy sits on n1, and the detector copy is of the same size); a
-transient of amp_detector on quadrature inputs; the agc block's transconductance,
-admittance at vc and V-to-I. The model then wakes with
+transient of amp_detector on quadrature inputs and the pole of its vref node; the
+agc block's transconductance and its phase at 100 kHz (the OTA's lag, as two equal
+poles), admittance at vc and V-to-I. The model then wakes with
 the sequencer in d_cosim, and quadosc on transistors runs from a release to 12 us past
 READY. model_freq compares the two frequencies over the cycles of RUN. For agc_pm the
 envelope plant (growth rate per tail current and the amplitude's own compression) is
@@ -332,7 +337,9 @@ read from two runs of the model with the tail held 5 % above and below its settl
 value, and the loop gain of quadosc_agc_loop gives the phase margin at each speed.
 The growth rate is read from the growing run up to its first swing above the
 window, and the decay rate from the decaying run's last swing above it on. The
-model's defaults in model/quadosc.va follow the model bench at typ.
+model also runs the agc_fast bench's timeline (the fast speed held, a 2 % iref
+step) and prints its figures beside those of the transistors. The model's
+defaults in model/quadosc.va follow the model bench at typ, all but tlag.
 
 The run gave the figures below. The normal speed is the one held in RUN, the fast
 one the one used in TRIM.

@@ -13,13 +13,11 @@
 #                       make a loop of type two, whose step overshoots at any
 #                       margin, so this figure is printed and not read as damping.
 # The one-period window attenuates a ringing at 300 kHz by about a seventh.
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from meas import raw, signal
+from meas import post, signal
 
 RAW_NAME = "agc_fast.raw"
 TRACES = ("i(vouti)", "i(voutq)", "i(vmeter_iref)")
@@ -77,19 +75,7 @@ def analyse(waves):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        waves = raw.read(Path(folder) / RAW_NAME, TRACES)
-        lines = analyse(waves)
-    except (raw.RawFileError, signal.SignalError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return post.main(analyse, RAW_NAME, TRACES, (signal.SignalError, MeasureError))
 
 
 if __name__ == "__main__":

@@ -2,14 +2,12 @@
 # osc.py  figures of the osc bench from its raw file
 # ==============================================================================
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from meas import raw, signal
+from meas import post, signal
 
 RAW_NAME = "osc.raw"
 TRACES = ("v(pd)", "v(ready)", "v(timeout)", "v(dvdd)",
@@ -353,19 +351,7 @@ def analyse(waves):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        waves = raw.read(Path(folder) / RAW_NAME, TRACES)
-        report = analyse(waves)
-    except (raw.RawFileError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for line in report.lines:
-        print(line)
-    return 0
+    return post.main(lambda waves: analyse(waves).lines, RAW_NAME, TRACES, (MeasureError,))
 
 
 if __name__ == "__main__":

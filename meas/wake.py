@@ -6,13 +6,11 @@
 # READY edges after the release (one for a READY that rises and stays), and the
 # largest output before READY.
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from meas import raw, signal
+from meas import post, signal
 
 RAW_NAME = "wake.raw"
 TRACES = ("v(pd)", "v(dvdd)", "v(ready)", "v(timeout)", "i(vouti)", "i(voutq)")
@@ -67,19 +65,7 @@ def analyse(waves):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        waves = raw.read(Path(folder) / RAW_NAME, TRACES)
-        lines = analyse(waves)
-    except (raw.RawFileError, signal.SignalError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return post.main(analyse, RAW_NAME, TRACES, (signal.SignalError, MeasureError))
 
 
 if __name__ == "__main__":

@@ -78,16 +78,18 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     parameter real    rin        = 10e3       from (0:inf);  // iref pin
 
     // ---- AGC, from the agc bench ---------------------------------------------------
-    parameter real    gma_slow   = 3.906e-07  from (0:inf);  // OTA, normal speed
-    parameter real    gma_fast   = 5.207e-07  from (0:inf);  // OTA, fast speed
-    parameter real    tota_slow  = 1.397e-07  from [0:inf);  // OTA lag, normal speed
-    parameter real    tota_fast  = 1.379e-07  from [0:inf);  // OTA lag, fast speed
-    parameter real    ima_slow   = 3.53e-08   from (0:inf);  // OTA current limits
-    parameter real    ima_fast   = 4.701e-08  from (0:inf);
-    parameter real    goa        = 4.065e-10  from [0:inf);  // OTA output
-    parameter real    rz         = 1.048e+06  from (0:inf);  // zero resistor
-    parameter real    ci         = 4.206e-12  from (0:inf);  // integrating capacitor
-    parameter real    cp         = 8.482e-14  from (0:inf);  // ripple capacitor
+    parameter real    gma_slow   = 1.952e-07  from (0:inf);  // OTA, normal speed
+    parameter real    gma_fast   = 5.197e-07  from (0:inf);  // OTA, fast speed
+    parameter real    tota_slow  = 1.875e-07  from [0:inf);  // OTA lag, normal speed
+    parameter real    tota_fast  = 1.423e-07  from [0:inf);  // OTA lag, fast speed
+    parameter real    ima_slow   = 1.765e-08  from (0:inf);  // OTA current limits
+    parameter real    ima_fast   = 4.693e-08  from (0:inf);
+    parameter real    goa        = 1.748e-10  from [0:inf);  // OTA output
+    parameter real    rz         = 2.026e+06  from (0:inf);  // zero resistor, normal speed
+    parameter real    rz_fast    = 1.054e+06  from (0:inf);  // zero resistor, fast speed
+    parameter real    ci         = 4.352e-12  from (0:inf);  // integrating capacitor
+    parameter real    cp         = 1.42e-13   from (0:inf);  // ripple capacitor, normal speed
+    parameter real    cp_fast    = 8.222e-14  from (0:inf);  // ripple capacitor, fast speed
     parameter real    gt         = 2.907e-06  from (0:inf);  // V-to-I slope at the preset
     parameter real    itrim_pre  = 4.862e-07  from (0:inf);  // trim at the preset
     parameter real    itrim_max  = 1.62e-06   from (0:inf);  // trim range
@@ -107,7 +109,7 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
     real itail2, gm2_now, itl1, itl2, i1, i2, iw;
     real amp, ii, iq, vref_now, floor_ok;
     real near_thr, low_thr, high_thr;
-    real gma, ima, iota, tota, trim_k, trim_vs, itrim;
+    real gma, ima, iota, tota, rz_now, cp_now, trim_k, trim_vs, itrim;
 
     analog begin
         // ---- control inputs -----------------------------------------------------
@@ -206,11 +208,13 @@ module quadosc_model(pd, kick, grow, agc_run, agc_fast, hold, iref, iout_i, iout
         gma  = gma_slow + fast_on * (gma_fast - gma_slow);
         ima  = ima_slow + fast_on * (ima_fast - ima_slow);
         tota = tota_slow + fast_on * (tota_fast - tota_slow);
+        rz_now = rz + fast_on * (rz_fast - rz);
+        cp_now = cp + fast_on * (cp_fast - cp);
         iota = run_on * ima * tanh(gma * (vref_now - V(vdet)) / ima);
         I(ota1)    <+ V(ota1) - 1e9 * iota + 0.5 * tota * ddt(V(ota1));
         I(ota2)    <+ V(ota2) - V(ota1) + 0.5 * tota * ddt(V(ota2));
-        I(vc)      <+ -1e-9 * V(ota2) + goa * V(vc) + ddt(cp * V(vc));
-        I(vc, cap) <+ V(vc, cap) / rz;
+        I(vc)      <+ -1e-9 * V(ota2) + goa * V(vc) + cp_now * ddt(V(vc));
+        I(vc, cap) <+ V(vc, cap) / rz_now;
         I(cap)     <+ ddt(ci * V(cap));
         I(vc)      <+ gsw * (1.0 - run_on) * V(vc);
         I(cap)     <+ gsw * (1.0 - run_on) * V(cap);
@@ -231,27 +235,29 @@ module quadosc_agc_loop(trim_in, trim_out, amp_out);
 
     parameter real    amp0       = 1.0e-6;
     parameter real    growth     = 2.164e+12;             // 1/s of envelope per A of tail input
-    parameter real    compress   = 4.738e+10;             // 1/s per A of amplitude above amp0
-    parameter real    itrim0     = 4.223e-07;             // trim at the oscillation condition
+    parameter real    compress   = 4.759e+10;             // 1/s per A of amplitude above amp0
+    parameter real    itrim0     = 4.224e-07;             // trim at the oscillation condition
     parameter real    vdet0      = 0.2507;
     parameter real    kdet       = 2.533e+05;
     parameter real    tdet       = 8.838e-08;
     parameter real    vref       = 0.25;
-    parameter real    gma_slow   = 3.906e-07;
-    parameter real    gma_fast   = 5.207e-07;
-    parameter real    tota_slow  = 1.397e-07;
-    parameter real    tota_fast  = 1.379e-07;
-    parameter real    goa        = 4.065e-10;
-    parameter real    rz         = 1.048e+06;
-    parameter real    ci         = 4.206e-12;
-    parameter real    cp         = 8.482e-14;
+    parameter real    gma_slow   = 1.952e-07;
+    parameter real    gma_fast   = 5.197e-07;
+    parameter real    tota_slow  = 1.875e-07;
+    parameter real    tota_fast  = 1.423e-07;
+    parameter real    goa        = 1.748e-10;
+    parameter real    rz         = 2.026e+06;
+    parameter real    rz_fast    = 1.054e+06;
+    parameter real    ci         = 4.352e-12;
+    parameter real    cp         = 1.42e-13 ;
+    parameter real    cp_fast    = 8.222e-14;
     parameter real    gt         = 2.907e-06;
     parameter real    itrim_pre  = 4.862e-07;
     parameter real    itrim_max  = 1.62e-06;
     parameter real    tlag       = 0.3e-6;               // as in quadosc_model
     parameter integer fast       = 0          from [0:1];
 
-    real gma, tota, trim_k, trim_vs, itrim;
+    real gma, tota, rz_now, cp_now, trim_k, trim_vs, itrim;
 
     analog begin
         // amplitude in uA about amp0
@@ -267,10 +273,12 @@ module quadosc_agc_loop(trim_in, trim_out, amp_out);
 
         gma  = fast ? gma_fast : gma_slow;
         tota = fast ? tota_fast : tota_slow;
+        rz_now = fast ? rz_fast : rz;
+        cp_now = fast ? cp_fast : cp;
         I(ota1)    <+ V(ota1) - 1e9 * gma * (vref - V(vdet)) + 0.5 * tota * ddt(V(ota1));
         I(ota2)    <+ V(ota2) - V(ota1) + 0.5 * tota * ddt(V(ota2));
-        I(vc)      <+ -1e-9 * V(ota2) + goa * V(vc) + ddt(cp * V(vc));
-        I(vc, cap) <+ V(vc, cap) / rz;
+        I(vc)      <+ -1e-9 * V(ota2) + goa * V(vc) + cp_now * ddt(V(vc));
+        I(vc, cap) <+ V(vc, cap) / rz_now;
         I(cap)     <+ ddt(ci * V(cap));
 
         trim_k  = itrim_max / itrim_pre - 1.0;

@@ -67,7 +67,7 @@ XMtlo    tail_g  pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMcso    cas_g   pd       vss   vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ------------------------------------------------------------------------------
-* OTA, symmetrical, output copies of 6/80 (normal) and 8/80 (fast)
+* OTA, symmetrical, output copies of 3/80 (normal) and 8/80 (fast)
 * ------------------------------------------------------------------------------
 * The pair runs at 0.25 uA a side so that its diode poles stay near 2 MHz.
 * Both legs are divided by the same NMOS stacks, so their ratio errors
@@ -84,29 +84,30 @@ XMd2     d2      d2       vss   vss sg13_lv_nmos w=8u l=2u ng=16
 XMd1o    d1c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 XMd2o    d2c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 
-* sink legs: copies of d1 in stacks of five 2u devices, six fingers normal and
-* two more in fast, so that the ratio keeps the diode's threshold.
+* sink legs: copies of d1 in stacks of five 2u devices, three fingers normal and
+* five more in fast, so that the ratio keeps the diode's threshold.
 * The core's envelope is a leaky integrator (about 8 us at 1 uA, 15 uA of
 * envelope per uA of itail2 at typ), so the proportional gain gm Rz sets the
 * crossover and the zero Rz Ci the slow integrator mode that lifts the envelope
 * after GROW's undershoot. The loop carries about 0.3 us of lag that no block
-* bench shows (the detector and the core's envelope), so the fast speed crosses
-* near 120 kHz and adds a third to the normal gain; sixteen fingers of ten
-* devices rang without end at ff, 1.32 V, -40 C. The cascodes are 2 um long: at
-* 10 um their channels added lag too.
-XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=3u l=2u ng=6
-XSsn     sn_d    d1       vss   vss agc_copy_stack w=3u ng=6
-XMsfc    vc      d1c      sf_d  vss sg13_lv_nmos w=1u l=2u ng=2
-XSsf     sf_d    d1       sf_s  vss agc_copy_stack w=1u ng=2
+* bench shows (the detector and the core's envelope), so the fast speed may
+* cross only about a third above the normal one: it has 8/3 of the normal gm on
+* half of Rz, whose zero then moves up twice, so TRIM ends sooner. Sixteen
+* fingers of ten devices rang without end at ff, 1.32 V, -40 C. The cascodes are
+* 2 um long: at 10 um their channels added lag too.
+XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=1.5u l=2u ng=3
+XSsn     sn_d    d1       vss   vss agc_copy_stack w=1.5u ng=3
+XMsfc    vc      d1c      sf_d  vss sg13_lv_nmos w=2.5u l=2u ng=5
+XSsf     sf_d    d1       sf_s  vss agc_copy_stack w=2.5u ng=5
 XMsfs    sf_s    fast     vss   vss sg13_lv_nmos w=0.5u l=0.5u
 
 * source legs: the same copies of d2 into a PMOS mirror 1:1
-XMscc    sp      d2c      sc_d  vss sg13_lv_nmos w=3u l=2u ng=6
-XSsc     sc_d    d2       vss   vss agc_copy_stack w=3u ng=6
-XMscfc   sp      d2c      scf_d vss sg13_lv_nmos w=1u l=2u ng=2
-XSscf    scf_d   d2       scf_s vss agc_copy_stack w=1u ng=2
+XMscc    sp      d2c      sc_d  vss sg13_lv_nmos w=1.5u l=2u ng=3
+XSsc     sc_d    d2       vss   vss agc_copy_stack w=1.5u ng=3
+XMscfc   sp      d2c      scf_d vss sg13_lv_nmos w=2.5u l=2u ng=5
+XSscf    scf_d   d2       scf_s vss agc_copy_stack w=2.5u ng=5
 XMscfs   scf_s   fast     vss   vss sg13_lv_nmos w=0.5u l=0.5u
-XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=1u l=3u          $ 19 nA, pole near 1 MHz in normal speed
+XMspd    sp      sp       vdd   vdd sg13_lv_pmos w=1u l=3u          $ 9 nA, pole near 0.5 MHz in normal speed
 XMsp     vc      sp       vdd   vdd sg13_lv_pmos w=1u l=3u
 XMspo    sp      pdb      vdd   vdd sg13_lv_pmos w=0.3u l=0.5u
 
@@ -115,13 +116,22 @@ XMspo    sp      pdb      vdd   vdd sg13_lv_pmos w=0.3u l=0.5u
 * ------------------------------------------------------------------------------
 * Ci is returned to vpre, so the preset and power-down switches only short it
 * and the preset level needs no charging current.
-XRz1     vc      rz1      vss   rppd w=0.5u l=700u                  $ Rz 1.1 MOhm in three
+XRz1     vc      rz1      vss   rppd w=0.5u l=700u                  $ Rz 2.2 MOhm in six
 XRz2     rz1     rz2      vss   rppd w=0.5u l=700u
-XRz3     rz2     cap      vss   rppd w=0.5u l=700u
-XCi      cap     vpre     cap_cmim w=52u l=52u                         $ 4 pF: zero near 37 kHz, integrator mode about 4 us
+XRz3     rz2     rz3      vss   rppd w=0.5u l=700u
+XRz4     rz3     rz4      vss   rppd w=0.5u l=700u
+XRz5     rz4     rz5      vss   rppd w=0.5u l=700u
+XRz6     rz5     cap      vss   rppd w=0.5u l=700u
+XCi      cap     vpre     cap_cmim w=52u l=52u                         $ 4 pF: zero near 19 kHz, integrator mode about 9 us
+
+* At the fast speed a transmission gate shorts the last three segments: Rz is
+* 1.1 MOhm and the zero near 37 kHz. It sits near vpre, so both halves conduct.
+XMrzn    rz3     fast     cap   vss sg13_lv_nmos w=1u l=0.13u      $ some 20 kOhm against 1.1 MOhm
+XMrzp    rz3     slow_b   cap   vdd sg13_lv_pmos w=1u l=0.13u
 
 * The ripple pole is left to the capacitance that vc and Rz carry of their own,
-* about 85 fF, near 1.8 MHz with Rz.
+* near 0.5 MHz with the whole Rz. It holds the detector's ripple at f0 off the
+* trim in RUN; with half of Rz and twice the gm in RUN the THD doubled at typ.
 
 * preset: vc and cap to vpre while agc_run is low or pd is high
 XMtv1    vc      preset   vpre  vss sg13_lv_nmos w=1u l=0.5u

@@ -75,5 +75,8 @@ alter @vdet[acmag] = 0
 alter @vf[acmag] = 1
 ac dec 10 100 10meg
 wrdata ac_vc.txt real(i(vf)) imag(i(vf))
+alter vfast dc = ${vdd}
+ac dec 10 100 10meg
+wrdata ac_vc_fast.txt real(i(vf)) imag(i(vf))
 .endc
 .end

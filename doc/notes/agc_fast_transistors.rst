@@ -51,12 +51,37 @@ Attempts
    45.6 and 51.6 us at ss, 85 C: the slow integrator mode that lifts the envelope
    into the amp_good window after GROW's undershoot lost its speed with the gain.
    Not adopted.
-3. Kept: five-device stacks (a finger copies 1/80 of the OTA diode) under 2 um
-   cascodes, three normal fingers (the normal gain as before) and one fast finger
-   (a third more). The OTA's lag at 100 kHz at the normal speed fell from 15.1
-   degrees as found (12.0 with two fast fingers of ten devices) to 6.2 (AC runs of
-   the agc block at typ). Three fast fingers gave READY at ss, 85 C in 26.6 us but
-   37 degrees on the model at typ, so one stays.
+3. Five-device stacks (a finger copies 1/80 of the OTA diode) under 2 um cascodes,
+   three normal fingers (the normal gain as before) and one fast finger (a third
+   more). The OTA's lag at 100 kHz at the normal speed fell from 15.1 degrees as
+   found (12.0 with two fast fingers of ten devices) to 6.2 (AC runs of the agc
+   block at typ), every agc_fast figure was met and agc_pm read 49.1 to 57.7
+   degrees. But in the sign-off run of commit e6204cd ready_mm missed: READY came
+   51.1 us after the release on slow sample 2 (24.6 to 51.1 us at slow, 26.6 to
+   42.1 at typ). The envelope sat 20 to 25 % low after GROW's undershoot and rose
+   with the integrator mode, near the zero at 18 kHz, about 9 us. Three fast
+   fingers instead of one brought READY at ss, 85 C from 41.6 to 26.6 us but
+   gave 37 degrees in the loop module at typ.
+4. Rz halved and Ci doubled (two cmim), six normal and four fast fingers: the
+   same zero, and more phase from Rz's smaller own capacitance. READY on slow
+   sample 2 came at 49.6 us. Not adopted.
+5. Rz halved to 1.1 MOhm in three segments with Ci at 4 pF, so the zero and the
+   integrator mode are twice as fast, and six normal and two fast fingers of
+   five-device stacks, so each speed crosses where it did in attempt 3. In the
+   sign-off run of commit c318ad6 every row was met (ready_mm 23.6 to 38.1 us at
+   slow), but the THD rose from 0.75 and 0.97 % to 1.53 and 1.56 % at typ and to
+   1.61 and 1.90 % at slow against 2 %: with half of Rz its own capacitance moved
+   the ripple pole from about 0.5 to 1.8 MHz, and twice the gm put about twice the
+   detector's ripple at f0 onto the trim in RUN. Not adopted.
+6. Kept: the RUN speed of attempt 3 (three normal fingers, Rz 2.2 MOhm in six
+   segments, the ripple pole near 0.5 MHz) and a fast speed that adds five fingers
+   and shorts the last three segments of Rz with a transmission gate, so that in
+   TRIM the loop has 8/3 of the normal gm on half of Rz: it crosses about a third
+   above the normal speed and its zero and integrator mode are twice as fast. The
+   model bench reads Rz and the ripple capacitance at each speed. On copies of the
+   design: ready_mm at slow, samples 1 to 3, 23.1 to 39.6 us; agc_pm 48.2 to
+   57.0 degrees at the three corners; the agc_fast step overshot 12.2 % at ff,
+   -40 C.
 
 The model
 ---------
@@ -65,11 +90,12 @@ The agc bench of the model bench now sweeps the OTA to 1 MHz and reads its phase
 pole (tref); the model carries both, and a lag tlag on the trim path, two poles of
 0.15 us, for what no bench measures. tlag was set at typ: with it, the model on
 the typ card with the as-found OTA's transconductances, current limits and lags
-rang after growth with a damping ratio of 0.038 at
-256 kHz (transistors 0.041 at 276 kHz), and at the kept design its step overshot
-10.3 % against 11.1 % on transistors (model_fast runs against the agc_fast bench at
-typ). On that card the loop module gives the as-found fast speed -6 degrees,
-crossing at 251 kHz, where agc_pm had read 52.0. The model bench
+rang after growth with a damping ratio of 0.038 at 256 kHz (transistors 0.041 at
+276 kHz), and with attempt 3's parameters its step overshot 10.3 % against 11.1 %
+on transistors (model_fast runs against the agc_fast bench at typ). On the as-found
+card the loop module gives the fast speed -6 degrees, crossing at 251 kHz, where
+agc_pm had read 52.0. For attempt 5 the model's step overshot more than the
+transistors' (16.6 % against 7.2 % at typ, copies of the design). The model bench
 runs the agc_fast timeline on the model beside the transistor bench, and the decks
 put a space after the card's parenthesis.
 
