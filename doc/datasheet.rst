@@ -31,7 +31,11 @@ at p1's level by six R1 units, carries no signal current.
 An amplitude detector rectifies copies of both outputs and compares them with a
 reference derived from the 1 uA iref input. An AGC error amplifier integrates the
 difference on cmim with an rppd zero and trims MCBTA2's tail current, at a fast
-speed during wake-up and a normal speed once READY is asserted. A SystemVerilog
+speed during wake-up and a normal speed once READY is asserted. The fast speed has
+8/3 of the normal transconductance on half of the zero resistor, so it crosses
+about a third higher and its zero and integrator mode are twice as fast; the
+normal speed keeps the whole resistor, whose own capacitance holds the detector's
+ripple at f0 off the trim (note The AGC's fast speed on transistors). A SystemVerilog
 sequencer on the digital supply runs power-down, bias start, a kick, growth, trim
 and READY, and flags a timeout. Every control crosses between the supplies through a
 level shifter, and a power-on reset on dvdd holds the sequencer during the first
@@ -53,9 +57,9 @@ All analog devices are sg13_lv, on vdda from 1.08 to 1.32 V, from -40 to 85 C.
             ^                                                   |
    pd, clk -+-> por, wake_sequencer (dvdd) ----------------------+--> ready, timeout
 
-The figures in this datasheet come from the sign-off run of commit fc82b0d
-(``make check``, which runs ``signoff run`` on signoff/osc_core.toml and
-signoff/quadosc.toml, on an 8-core host), unless a paragraph names another run. In that run osc_core is its extracted
+The figures in this datasheet come from the sign-off run of commit 18a56a7
+(``signoff run`` on signoff/osc_core.toml and signoff/quadosc.toml, on an 8-core
+host), unless a paragraph names another run. In that run osc_core is its extracted
 layout (capacitance only) in every whole-circuit and core bench, the other analog
 blocks are their schematics, and the sequencer runs in Icarus through d_cosim.
 signoff's own table calls these figures "on the schematic", because every block
@@ -146,13 +150,30 @@ hysteresis and both held low while iref is below about 0.27 uA.
 If READY has not risen 100 us after a release, timeout rises and stays until pd, and
 the sequencer presets the AGC and kicks again. A pd pulse shorter than a clock period
 resets the sequencer at once. Figure 1 shows the first wake-up of the osc bench at
-typ. READY rises 27.6 to 28.6 us after each of the osc bench's three releases at
-typ, 27.1 to 27.6 us at slow and 27.1 to 27.5 us at fast, against 50 us. Before
-READY the outputs overshoot after the kick and the growth phase, to 9.3 to 9.6 uA
-peak at typ, 6.0 to 6.3 uA at slow and 12.9 to 13.0 uA at fast (the osc bench's
-largest output before READY, wake_peak_ua). The fast AGC then pulls them back, and
-from READY on the envelope stays within 1.6 % of its settled value. The overshoot
-is an open item (Section 10).
+typ. READY rises 26.1 to 26.6 us after each of the osc bench's three releases at
+typ, 23.6 to 25.0 us at slow and 24.6 to 25.0 us at fast, against 50 us. The wake
+bench watches one release for 80 us at the two far crossings of the corners'
+ranges: READY rose once, 26.1 us after the release at ff, 1.32 V, -40 C (R and C
+bcs) and 36.6 us after it at ss, 1.08 V, 85 C (R and C wcs). Before READY the
+outputs overshoot after the kick and the growth phase, to 9.3 to 9.6 uA peak at typ,
+6.0 to 6.3 uA at slow and 12.9 to 13.0 uA at fast (the osc bench's largest output
+before READY, wake_peak_ua). The fast AGC then pulls them back, and from READY on
+the envelope stays within 1.5 % of its settled value. The overshoot is an open item
+(Section 10).
+
+The agc_fast bench holds the AGC at its fast speed on transistors (cgm_bias, the
+extracted osc_core, amp_detector and agc wired as in quadosc, the sequencer's lines
+driven) and steps iref by 2 %. The envelope's peak to peak 25 to 35 us after the
+fast speed takes over was 0.18, 0.37 and 0.12 % at typ, slow and fast and 0.008 %
+at ff, 1.32 V, -40 C; 20 to 30 us after the step it was under 0.008 % everywhere.
+The step overshot its new level by 7.3 % at typ, 13.0 % at fast and 12.2 % at ff,
+-40 C, and not at all at slow.
+
+A step of iref moves the amplitude target, and the envelope leaves the amp_good
+window while it follows: after the osc bench's +10 % step READY fell 6.1 us later
+and rose again 10.0 us after that at typ (6.6 and 11.0 us at slow), and stayed high
+at fast. The AGC of commit 2305df1, before the fast speed was changed, did the same
+at typ and slow (``signoff sim`` of the osc bench with that AGC).
 
 .. figure:: plots/wakeup.png
 
@@ -179,7 +200,7 @@ quadrature error, THD and supply current are taken over the 10 us before the +10
 iref step of the osc bench, and the amplitude after READY over every whole cycle from
 READY to the next event. idd_active is judged at typ alone, where the specification
 states it; the values at the other corners are printed only (39.5 uA at slow and
-78.2 uA at fast).
+78.3 uA at fast).
 
 The osc bench also prints the second and third harmonics and the mean of each output
 over the settled window, given in the following table. The class-A conveyors make
@@ -195,16 +216,16 @@ from the conveyor inputs, attempts 4 to 6).
      - H3 (%), I and Q
      - Mean (uA), I and Q
    * - typ
-     - 0.41, 0.70
-     - 0.52, 0.59
+     - 0.34, 0.44
+     - 0.54, 0.61
      - +0.088, +0.028
    * - slow
-     - 0.78, 1.27
-     - 0.54, 0.67
+     - 0.50, 1.03
+     - 0.55, 0.67
      - +0.164, +0.061
    * - fast
-     - 0.30, 0.56
-     - 0.44, 0.46
+     - 0.17, 0.13
+     - 0.46, 0.48
      - -0.053, -0.036
 
 Figure 2 shows both outputs at typ over four cycles, and Figure 3 their spectrum.
@@ -255,8 +276,8 @@ table.
 
 Every pair_ac sample held its loop rows, the worst being 1.22 in GROW, 0.84 at the
 lowest trim and 1.24 at the highest, all at slow. Every ready_mm sample met both
-rows. READY rose 25.1 to 32.6 us after the release at typ and 22.1 to 35.6 us at
-slow, against 50 us, and ready_mm_amp read 2.3 to 7.4 % at typ and 1.7 to 6.9 % at
+rows. READY rose 24.1 to 30.1 us after the release at typ and 23.1 to 39.6 us at
+slow, against 50 us, and ready_mm_amp read 1.1 to 5.2 % at typ and 2.7 to 5.3 % at
 slow, against 10 %.
 
 Each block's shortest bench ran once at six crossing corners between the signed-off
@@ -266,7 +287,10 @@ script of ``make crossings`` on commit fc82b0d. Every row that a block bench jud
 was met at every crossing, the pd bench included, which now finds its operating
 point at every one of them. The loop's zero-phase frequency spanned 0.784 to
 1.162 MHz, READY stayed low until a normal wake-up had finished on every ramp, and
-no run failed. doc/crossings.rst has the runs.
+no run failed. doc/crossings.rst has the runs. ``make crossings`` was not rerun on
+the AGC of commit 18a56a7; the whole circuit's wake-up at the two far crossings
+(ff at 1.32 V and -40 C, ss at 1.08 V and 85 C) is now judged in every sign-off run
+by the wake bench (Section 3).
 
 6 Power-down
 ============
@@ -275,11 +299,12 @@ With pd high every current path is off and the outputs are high impedance. The
 logic stack nodes of the detector and the AGC that would float in power-down are
 clamped (near_2 and good_3 of the detector to vdd, pr_n and fs_n of the AGC to vss),
 so that the operating point of the pd bench is defined. The pd bench holds the whole
-circuit in power-down with dvdd at 1.08 and 1.32 V. In the run it read 146.9 nA at
+circuit in power-down with dvdd at 1.08 and 1.32 V. In the run it read 146.6 nA at
 fast (ff, 1.32 V, 85 C) with dvdd at either end, against 200 nA. idd_pd is judged at
 fast alone, where the specification states it, so the run holds no other corner.
 The pd bench now finds its operating point at every corner. A separate run of it
-at typ and slow on the same design (``signoff sim`` of commit fe02ffe) read 4.2 nA
+at typ and slow on the design before the AGC change of commit 18a56a7 (``signoff
+sim`` of commit fe02ffe) read 4.2 nA
 at typ and 0.18 nA at slow with dvdd at either end, and it solved at all six
 crossing corners (Section 5). iref is sunk in every state and is not counted.
 
@@ -355,34 +380,37 @@ one the one used in TRIM.
      - agc_pm fast (deg)
      - Crossover normal, fast (kHz)
    * - typ
-     - 0.9671
-     - 0.9398
-     - 2.91
-     - 71.7
-     - 52.0
-     - 88.2, 283.6
+     - 0.9666
+     - 0.9405
+     - 2.78
+     - 56.2
+     - 50.1
+     - 88.6, 126.7
    * - slow
-     - 0.8072
-     - 0.7890
-     - 2.30
-     - 73.6
-     - 47.7
-     - 95.9, 300.4
+     - 0.8033
+     - 0.7886
+     - 1.86
+     - 57.0
+     - 51.3
+     - 95.4, 137.4
    * - fast
-     - 1.1450
-     - 1.1070
-     - 3.43
-     - 68.9
-     - 56.3
-     - 81.9, 262.2
+     - 1.1461
+     - 1.1095
+     - 3.29
+     - 55.5
+     - 48.2
+     - 82.9, 116.4
 
-The model runs above the transistors by 2.3 to 3.4 % at every corner. The fast
-speed at slow has the least phase margin, 2.7 degrees above the 45 degree limit.
-The model wakes 4.0 to 4.5 us early: READY came 23.6, 23.1 and 22.6 us after the
-release on the model against 27.6, 27.6 and 27.1 us on transistors at typ, slow and
-fast in the same runs (wake_model_us and wake_tran_us), because the kick and the
-recovery from it are large-signal events that the model's tanh pairs and
-first-order lags follow only roughly. The model serves the AGC loop and the
+The model runs above the transistors by 1.9 to 3.3 % at every corner. The fast
+speed at fast has the least phase margin, 3.2 degrees above the 45 degree limit.
+On the agc_fast timeline the model's step overshot 15.9, 8.7 and 23.0 % at typ,
+slow and fast against 7.3, none and 13.0 % on transistors (model_fast and the
+agc_fast bench in the same run), so the model's loop is the less damped of the
+two. The model wakes later than the transistors: READY came 29.6, 30.6 and 30.1 us
+after the release on the model against 26.1, 23.6 and 24.6 us on transistors at
+typ, slow and fast in the same runs (wake_model_us and wake_tran_us), because the
+kick and the recovery from it are large-signal events that the model's tanh pairs
+and first-order lags follow only roughly. The model serves the AGC loop and the
 sequencer's bench; a wake-up time that matters is taken from transistors.
 
 The wake-up sweeps (``make sweeps``) run the model bench at the three corners and at
@@ -390,7 +418,8 @@ typ with vdda at 1.08 and 1.32 V, and then wake the model with the sequencer at 
 1.08 and 1.32 V, every bias current scaled by 0.8, 1.0 and 1.2, and iref at 0.9, 1.0
 and 1.1 uA. ``make sweeps`` was not rerun on this design, so its table
 (doc/model_sweeps.rst) and the figures here are from the 90 runs on commit 1d6b74e's
-design, before the core ran at half the output amplitude. There every run met the
+design, before the core ran at half the output amplitude and before the model
+carried the OTA's lag, vref's pole and tlag. There every run met the
 wake-up limits: READY came 20.6 to 43.1 us after the release and the amplitude at
 READY was within -6.8 to +3.6 % of its final value, which followed iref from 0.84
 to 1.10 uA.
@@ -430,7 +459,7 @@ below. The open items are on signoff/pending and are listed in the following tab
      - Reason
    * - wake_peak
      - 9.3 to 9.6 uA at typ, 6.0 to 6.3 uA at slow, 12.9 to 13.0 uA at fast
-       (osc bench); 8.5 to 10.5 uA at typ and 5.2 to 7.0 uA at slow (ready_mm)
+       (osc bench); 8.5 to 10.6 uA at typ and 5.3 to 7.0 uA at slow (ready_mm)
      - Largest output before READY against the project's budget of 1.5 uA, so its
        row is not added. GROW ends 2 to 3 clocks after amp_near, while the kicked
        envelope grows fast. An analog release of GROW brought it to 1.2 to 2.2 uA
@@ -455,26 +484,26 @@ its figure in the run.
      - Figure in the run
      - Status
    * - THD under 0.5 %, H2 and H3 each under 0.3 %
-     - 0.59 to 1.48 % (thd_low), worst on iout_q at slow; H2 0.30 to 1.27 %,
-       H3 0.44 to 0.67 %
+     - 0.54 to 1.28 % (thd_low), worst on iout_q at slow; H2 0.13 to 1.03 %,
+       H3 0.46 to 0.67 %
      - not met
    * - 3-sigma quadrature band inside 1.5 degrees
      - mean plus 3 sigma 2.16 degrees at slow (quad_mm_fine)
      - not met
    * - idd_active under 52 uA at typ, so that the four-phase copies fit
-     - 56.7 uA
+     - 56.8 uA
      - not met
    * - Output peak before READY at most 1.5 uA
      - 6.0 to 13.0 uA (wake_peak above)
      - not met
    * - Quadrature error within 1 degree at every corner
-     - 0.27, 0.83 and -0.84 degrees (quad_fine)
+     - 0.34, 0.80 and -0.67 degrees (quad_fine)
      - met
    * - I/Q imbalance under 3 %
-     - 0.35 to 0.88 % (iq_imbalance)
+     - 0.34 to 0.89 % (iq_imbalance)
      - met
    * - Wake-up under 45 us on every ready_mm sample
-     - 22.1 to 35.6 us
+     - 23.1 to 39.6 us
      - met
 
 The other analog blocks and the sequencer are not drawn, so no extracted figure

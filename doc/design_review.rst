@@ -318,9 +318,7 @@ the AGC's fast speed at the far crossings of the corners.
      - datasheet Sections 1 and 2; comment in spice/por.spice
    * - 27
      - blocker
-     - The AGC's fast speed rang without end on transistors at ff, 1.32 V,
-       -40 C, and READY fell again at ss, 1.08 V, 85 C; the model lacked the
-       OTA's lag. Five-device copy stacks, one fast finger; the model reads
-       the OTA's and vref's lags.
-     - rows wake_ff_cold, wake_ss_hot, ready_once_ff_cold, ready_once_ss_hot,
-       agc_fast_grow_ring, agc_fast_ring and their ff, -40 C rows; agc_pm
+     - The fast AGC speed rang at ff, -40 C and READY fell again at ss,
+       85 C; the model lacked the OTA's lag. Shorter copy stacks, a fast speed
+       on half of Rz, the model with both lags.
+     - rows wake_*, ready_once_*, agc_fast_*; agc_pm

@@ -101,4 +101,12 @@ put a space after the card's parenthesis.
 
 Figures
 -------
-FIGURES
+Sign-off run of commit 18a56a7 (signoff run of both configurations, extracted core,
+SIGNOFF PASS): wake_ff_cold 26.1 us and wake_ss_hot 36.6 us, READY rising once at
+both; agc_fast_grow_ring 0.18, 0.37 and 0.12 % at typ, slow and fast and 0.008 %
+at ff, -40 C; agc_fast_ring under 0.008 % everywhere; agc_pm 56.2, 57.0 and 55.5
+degrees at the normal speed and 50.1, 51.3 and 48.2 at the fast one; ready_mm 24.1
+to 30.1 us at typ and 23.1 to 39.6 us at slow; wake 23.6 to 26.6 us; THD 0.54 to
+1.28 %. On the agc_fast timeline the model's step overshot 15.9, 8.7 and 23.0 %
+against 7.3, none and 13.0 % on transistors, so the model's loop is now the less
+damped of the two.

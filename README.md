@@ -52,43 +52,39 @@ The macro has the following pins.
 doc/datasheet.rst is the datasheet: every row at each corner with its limit,
 margin and source, the wake-up, mismatch and crossings, power-down, the layout, the
 behavioural model and the sequencer, with plots made by doc/plots.py. Its figures
-come from the sign-off run of commit fc82b0d (`make check`, with `signoff run` of
-both configurations, on this machine, an 8-core host), in which osc_core is its
-extracted layout (C only) in every whole-circuit and core bench and the other
-analog blocks are schematics; signoff's table calls these figures "on the
-schematic" for that reason. Both configurations ended SIGNOFF PASS with every row
-met; the stretch rows quad_mm_fine and thd_low, which gate nothing, are missed.
-The main figures of that run are below (corners typ, slow, fast).
+come from the sign-off run of commit 18a56a7 (`signoff run` of both configurations,
+on this machine, an 8-core host), in which osc_core is its extracted layout (C only)
+in every whole-circuit and core bench and the other analog blocks are schematics;
+signoff's table calls these figures "on the schematic" for that reason. Both
+configurations ended SIGNOFF PASS with every row met; the stretch rows quad_mm_fine
+and thd_low, which gate nothing, are missed. The main figures of that run are below
+(corners typ, slow, fast).
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| freq (MHz) | 0.6 to 1.4 | 0.940 | 0.789 | 1.107 |
-| amp (uA, I and Q) | 0.8 to 1.2 (0.9 to 1.1 at typ) | 1.011, 1.019 | 0.999, 1.008 | 0.965, 0.969 |
-| iq_imbalance (%) | at most 3 | 0.78 | 0.88 | 0.35 |
-| quad (deg) | -3 to 3 | 0.27 | 0.83 | -0.84 |
+| freq (MHz) | 0.6 to 1.4 | 0.941 | 0.788 | 1.110 |
+| amp (uA, I and Q) | 0.8 to 1.2 (0.9 to 1.1 at typ) | 1.010, 1.018 | 1.009, 1.000 | 0.967, 0.970 |
+| iq_imbalance (%) | at most 3 | 0.78 | 0.89 | 0.34 |
+| quad (deg) | -3 to 3 | 0.34 | 0.80 | -0.67 |
 | quad_mm (deg, mean less and plus 3 sigma) | -3 to 3 | 0.59 to 1.33 | 1.13 to 2.16 | -0.36 to 0.26 |
-| thd (%, I and Q) | at most 2 | 0.75, 0.97 | 1.05, 1.48 | 0.59, 0.75 |
-| wake (us) | at most 50 | 27.6 to 28.6 | 27.1 to 27.6 | 27.1 to 27.5 |
-| idd_active (uA) | at most 60 at typ | 56.7 | | |
-| idd_pd (nA) | at most 200 at fast | | | 146.9 |
-| model_freq (%) | -5 to 5 | 2.91 | 2.30 | 3.43 |
-| agc_pm (deg, normal and fast) | at least 45 | 71.7, 52.0 | 73.6, 47.7 | 68.9, 56.3 |
-| ready_mm (us, 5 samples) | at most 50 | 25.1 to 32.6 | 22.1 to 35.6 | |
-| ready_mm_amp (%, 5 samples) | at most 10 | 2.3 to 7.4 | 1.7 to 6.9 | |
+| thd (%, I and Q) | at most 2 | 0.73, 0.81 | 0.86, 1.28 | 0.55, 0.54 |
+| wake (us) | at most 50 | 26.1 to 26.6 | 23.6 to 25.0 | 24.6 to 25.0 |
+| wake_ff_cold, wake_ss_hot (us; READY rises once) | at most 50 | | 36.6 (ss, 1.08 V, 85 C) | 26.1 (ff, 1.32 V, -40 C) |
+| agc_fast_grow_ring, agc_fast_ring (%) | at most 2, at most 0.5 | 0.18, 0.008 | 0.37, 0.003 | 0.12, 0.005 (0.008, 0.004 at -40 C) |
+| idd_active (uA) | at most 60 at typ | 56.8 | | |
+| idd_pd (nA) | at most 200 at fast | | | 146.6 |
+| model_freq (%) | -5 to 5 | 2.78 | 1.86 | 3.29 |
+| agc_pm (deg, normal and fast) | at least 45 | 56.2, 50.1 | 57.0, 51.3 | 55.5, 48.2 |
+| ready_mm (us, 5 samples) | at most 50 | 24.1 to 30.1 | 23.1 to 39.6 | |
+| ready_mm_amp (%, 5 samples) | at most 10 | 1.1 to 5.2 | 2.7 to 5.3 | |
 
 The sequencer's testbench passes its 42 checks and its reset test finds no unknown
 output; the routed sequencer has no violation and its worst slack is 0.118 ns (hold
 at fast). osc_core's own configuration passes DRC, LVS and core_quad (0.97, 2.54,
--0.67 degrees). `make check` took 21 min 14 s of wall time and 78.6 CPU-minutes of
-user time (4714 s), building the layout, running pytest and the rule check and
-both configurations. The wall time was taken on a shared machine, as a crossing
-run and other simulations ran beside it.
+-0.67 degrees). The quadosc configuration's run, with the model image and pytest
+before it, took 17 min 45 s of wall time and 100 CPU-minutes of user time.
 
-CI (`.ci/run` on a clean clone of commit fe02ffe with an empty HOME, alone on this
-machine) exited 0 in 909 s of wall time and 76.5 CPU-minutes of user time on 8
-cores, within the 30 minutes and 80 CPU-minutes that CI aims at. It ended SIGNOFF
-PASS on both configurations, and every figure it printed equals the run above.
-Commits after fe02ffe change documents only.
+CI_PARAGRAPH
 
 ## 4 Use
 
@@ -119,10 +115,12 @@ make pair_ac_guess  # new starting guess of pair_ac after a change to the core o
 signoff/osc_core.toml (the drawn core: DRC, LVS, extraction, core_quad, the layout
 fault) and signoff/quadosc.toml (every row of the specification: the whole circuit
 on transistors, the model bench, the sequencer's testbench and flow, and three
-faults: a start-up capacitor tied to the wrong rail, a zero resistor drawn a tenth
-of its length, and a re-kick that no longer kicks). The detector, agc, levels,
-iref_open and supply_ramp benches carry no row, so signoff run skips them; they run
-with `make bench`.
+faults: a start-up capacitor tied to the wrong rail, the first half of the AGC's
+zero resistor drawn as one segment, and a re-kick that no longer kicks). The wake
+bench watches one release for 80 us at the far crossings of the corners, and the
+agc_fast bench holds the AGC at its fast speed on transistors. The detector, agc,
+levels, iref_open and supply_ramp benches carry no row, so signoff run skips them;
+they run with `make bench`.
 
 ## 5 Files
 
@@ -136,7 +134,7 @@ The sources are laid out as follows.
 | model/ | quadosc.va, the Verilog-A model of the macro and of its AGC loop in the envelope domain |
 | flow/ | the OpenROAD flow configuration, constraints and timing script of the sequencer |
 | benches/ | plain ngspice decks; tools.py, shared by the command benches for tool runs, compiles and fatal log lines; the model bench (model.py and its decks in benches/model/); the sequencer's testbench, reset test and flow script; the wake-up sweeps; the crossing configuration and script; the pair_ac starting-guess generator |
-| meas/ | Python measurement of the osc bench (zero crossings, I/Q phase, per-cycle envelope, spectrum, THD) |
+| meas/ | Python post scripts of the osc, wake and agc_fast benches (zero crossings, I/Q phase, per-cycle and sliding envelopes, spectrum, THD, READY edges) and their shared entry |
 | sizing/ | gm/ID tables built in ngspice |
 | tests/ | pytest tests of meas, the plots, the sequencer and the rule check; tests/cases holds the generators of the garbled raw files and of the rule-check layouts, which each test session writes afresh; tests/faults the planted faults |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
@@ -144,7 +142,7 @@ The sources are laid out as follows.
 
 ## 6 Open items
 
-Every row is met in the run of commit fc82b0d. signoff/pending, which CI prints,
+Every row is met in the run of commit 18a56a7. signoff/pending, which CI prints,
 holds six items:
 
 - wake_peak: the largest output before READY in the run's osc bench is 9.3 to
@@ -154,9 +152,9 @@ holds six items:
 - four_phase_outputs: not built; the specification names them as later work.
 - band_100k_to_1m: the tunable band from 100 kHz to 1 MHz is not built either.
 - thd_budget, quad_mm_budget and idd_active_budget: the project's budgets for THD
-  under 0.5 % (0.59 to 1.48 %, row thd_low), the 3-sigma quadrature band inside
+  under 0.5 % (0.54 to 1.28 %, row thd_low), the 3-sigma quadrature band inside
   1.5 degrees (2.16 degrees at slow, row quad_mm_fine) and idd_active under 52 uA
-  at typ (56.7 uA) are not met.
+  at typ (56.8 uA) are not met.
 
 Quadrature within 1 degree at every corner (quad_fine), I/Q imbalance under 3 % and
 wake-up under 45 us on every ready_mm sample are met.
