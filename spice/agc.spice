@@ -5,9 +5,9 @@
 * ------------------------------------------------------------------------------
 * copy stack: five series devices at the diode's length
 * ------------------------------------------------------------------------------
-* Each finger copies 1/80 of the OTA diode. Ten series devices (1/160) put a
-* 20 um channel in each copy leg, whose lag took about 0.2 us from the AGC loop
-* (note The AGC's fast speed on transistors); five halve it.
+* Each finger copies 1/80 of the OTA diode. The stack stops at five devices: a
+* longer channel carries its current later, and the AGC loop has little phase to
+* spare (note The AGC's fast speed on transistors).
 .subckt agc_copy_stack d g s b w=1u ng=2
 XM1  d   g  n1  b  sg13_lv_nmos w={w} l=2u ng={ng}
 XM2  n1  g  n2  b  sg13_lv_nmos w={w} l=2u ng={ng}
@@ -92,9 +92,8 @@ XMd2o    d2c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 * after GROW's undershoot. The loop carries about 0.3 us of lag that no block
 * bench shows (the detector and the core's envelope), so the fast speed may
 * cross only about a third above the normal one: it has 8/3 of the normal gm on
-* half of Rz, whose zero then moves up twice, so TRIM ends sooner. Sixteen
-* fingers of ten devices rang without end at ff, 1.32 V, -40 C. The cascodes are
-* 2 um long: at 10 um their channels added lag too.
+* half of Rz, whose zero then moves up twice, so TRIM ends sooner. The cascodes
+* are 2 um long for the same reason as the short stacks.
 XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=1.5u l=2u ng=3
 XSsn     sn_d    d1       vss   vss agc_copy_stack w=1.5u ng=3
 XMsfc    vc      d1c      sf_d  vss sg13_lv_nmos w=2.5u l=2u ng=5
@@ -131,7 +130,7 @@ XMrzp    rz3     slow_b   cap   vdd sg13_lv_pmos w=1u l=0.13u
 
 * The ripple pole is left to the capacitance that vc and Rz carry of their own,
 * near 0.5 MHz with the whole Rz. It holds the detector's ripple at f0 off the
-* trim in RUN; with half of Rz and twice the gm in RUN the THD doubled at typ.
+* trim in RUN, where that ripple would add to the THD.
 
 * preset: vc and cap to vpre while agc_run is low or pd is high
 XMtv1    vc      preset   vpre  vss sg13_lv_nmos w=1u l=0.5u
