@@ -33,7 +33,7 @@ reference derived from the 1 uA iref input. An AGC error amplifier integrates th
 difference on cmim with an rppd zero and trims MCBTA2's tail current, at a fast
 speed during wake-up and a normal speed once READY is asserted. The fast speed has
 8/3 of the normal transconductance on half of the zero resistor, so it crosses
-about a third higher and its zero and integrator mode are twice as fast; the
+about 40 % higher and its zero and integrator mode are twice as fast; the
 normal speed keeps the whole resistor, whose own capacitance holds the detector's
 ripple at f0 off the trim (note The AGC's fast speed on transistors). A SystemVerilog
 sequencer on the digital supply runs power-down, bias start, a kick, growth, trim

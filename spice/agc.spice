@@ -91,7 +91,7 @@ XMd2o    d2c     preset   vss   vss sg13_lv_nmos w=0.15u l=0.13u
 * crossover and the zero Rz Ci the slow integrator mode that lifts the envelope
 * after GROW's undershoot. The loop carries about 0.3 us of lag that no block
 * bench shows (the detector and the core's envelope), so the fast speed may
-* cross only about a third above the normal one: it has 8/3 of the normal gm on
+* cross only about 40 % above the normal one: it has 8/3 of the normal gm on
 * half of Rz, whose zero then moves up twice, so TRIM ends sooner. The cascodes
 * are 2 um long for the same reason as the short stacks.
 XMsnc    vc      d1c      sn_d  vss sg13_lv_nmos w=1.5u l=2u ng=3

@@ -76,7 +76,7 @@ Attempts
 6. Kept: the RUN speed of attempt 3 (three normal fingers, Rz 2.2 MOhm in six
    segments, the ripple pole near 0.5 MHz) and a fast speed that adds five fingers
    and shorts the last three segments of Rz with a transmission gate, so that in
-   TRIM the loop has 8/3 of the normal gm on half of Rz: it crosses about a third
+   TRIM the loop has 8/3 of the normal gm on half of Rz: it crosses about 40 %
    above the normal speed and its zero and integrator mode are twice as fast. The
    model bench reads Rz and the ripple capacitance at each speed. On copies of the
    design: ready_mm at slow, samples 1 to 3, 23.1 to 39.6 us; agc_pm 48.2 to
