@@ -7,8 +7,8 @@ agc_fast  analog loop with the AGC held at its fast speed, iref steps 2 %
 * to 4 us, a kick of one clock period, and from then on agc_run and agc_fast held
 * high with GROW off, so the AGC itself raises the trim and the oscillator grows
 * to its amplitude. iref steps by +2 % at 40 us. The post script prints the
-* envelope's ringing before the step and the step's overshoot, the damping that
-* overshoot gives a second-order loop, and the ringing left 20 us after the step.
+* envelope's ringing before the step, the ringing left 20 us after it and the
+* step's overshoot.
 
 * ---- timeline ------------------------------------------------------------------
 .param tedge = 2n
@@ -54,8 +54,8 @@ XCW12 good_a 0 cparasitic c=5f
 .control
 set num_threads=1
 set filetype=binary
-save i(vouti) i(voutq) i(vmeter_iref) v(vdet) v(vref)
+save i(vouti) i(voutq) i(vmeter_iref)
 tran 5n 72u 0 10n
-write agc_fast.raw i(vouti) i(voutq) i(vmeter_iref) v(vdet) v(vref)
+write agc_fast.raw i(vouti) i(voutq) i(vmeter_iref)
 .endc
 .end

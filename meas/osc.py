@@ -55,10 +55,6 @@ class Report:
         self.lines.append(f"# {text}")
 
 
-def _us(seconds):
-    return f"{seconds * 1e6:.3f} us"
-
-
 def _window(waves, start, end):
     keep = (waves.time >= start) & (waves.time <= end)
     return waves.time[keep], {name: wave[keep] for name, wave in waves.traces.items()}
@@ -98,7 +94,7 @@ def find_step(time, meter, report):
         report.note("no iref step found in the iref meter current")
         return None
     step = Step(instant=float(rising[-1]), ratio=float(after / before))
-    report.note(f"iref step at {_us(step.instant)}: {before * 1e6:.4f} uA before, "
+    report.note(f"iref step at {post.us(step.instant)}: {before * 1e6:.4f} uA before, "
                 f"{after * 1e6:.4f} uA after ({(step.ratio - 1) * 100:.2f} percent)")
     return step
 
@@ -137,7 +133,7 @@ def wake_peaks(waves, releases, report):
         time, traces = _window(waves, release.instant, release.ready)
         peaks = {name: float(np.max(np.abs(traces[name]))) for name in ("i(vouti)", "i(voutq)")}
         worst = max(peaks, key=peaks.get)
-        report.note(f"release at {_us(release.instant)}: largest output before READY on "
+        report.note(f"release at {post.us(release.instant)}: largest output before READY on "
                     f"{worst}")
         report.figure("wake_peak_ua", peaks[worst] * 1e6)
 
@@ -145,21 +141,21 @@ def wake_peaks(waves, releases, report):
 def wake_figures(releases, report):
     for release in releases:
         if release.ready_at_release:
-            report.note(f"release at {_us(release.instant)}: READY already high at release, "
+            report.note(f"release at {post.us(release.instant)}: READY already high at release, "
                         f"no wake-up to time")
             report.figure("wake_us", math.nan)
         elif release.ready is not None:
-            report.note(f"release at {_us(release.instant)}, READY rose at {_us(release.ready)}")
+            report.note(f"release at {post.us(release.instant)}, READY rose at {post.us(release.ready)}")
             report.figure("wake_us", (release.ready - release.instant) * 1e6)
         elif release.interrupted and release.end - release.instant < FASTEST_WAKE:
-            report.note(f"release at {_us(release.instant)} interrupted by pd rising at "
-                        f"{_us(release.end)}, sooner than READY can rise")
+            report.note(f"release at {post.us(release.instant)} interrupted by pd rising at "
+                        f"{post.us(release.end)}, sooner than READY can rise")
         elif release.interrupted:
-            report.note(f"release at {_us(release.instant)}: READY did not rise before pd "
-                        f"rose at {_us(release.end)}")
+            report.note(f"release at {post.us(release.instant)}: READY did not rise before pd "
+                        f"rose at {post.us(release.end)}")
             report.figure("wake_us", math.nan)
         else:
-            report.note(f"release at {_us(release.instant)}: READY never rose before the end "
+            report.note(f"release at {post.us(release.instant)}: READY never rose before the end "
                         f"of the data")
             report.figure("wake_us", math.nan)
 
@@ -192,7 +188,7 @@ def settled_figures(waves, window, report):
     time, traces = _window(waves, start, end)
     wave_i, wave_q = traces["i(vouti)"], traces["i(voutq)"]
     supply = -traces["i(vdda)"]
-    report.note(f"settled window {_us(start)} to {_us(end)}")
+    report.note(f"settled window {post.us(start)} to {post.us(end)}")
     if np.any(traces["v(ready)"] < traces["v(dvdd)"] / 2):
         report.note("READY is not high over the whole settled window")
 
@@ -252,8 +248,8 @@ def ready_amplitude_error(waves, release, step, report):
     if step is not None and release.ready < step.instant < end:
         end = step.instant
     settled = max(end - SETTLED_WINDOW, release.ready)
-    report.note(f"envelope judged from READY at {_us(release.ready)} to {_us(end)}, "
-                f"settled from {_us(settled)}")
+    report.note(f"envelope judged from READY at {post.us(release.ready)} to {post.us(end)}, "
+                f"settled from {post.us(settled)}")
     try:
         time, traces = _window(waves, release.ready, end)
         envelope = signal.cycle_envelope(time, traces["i(vouti)"], traces["i(voutq)"])
@@ -269,7 +265,7 @@ def ready_amplitude_error(waves, release, step, report):
     deviation = np.abs(envelope.value - level) / level * 100
     worst = int(np.argmax(deviation))
     report.note(f"envelope {level * 1e6:.4f} uA settled, {envelope.value.size} cycles, "
-                f"largest distance in the cycle at {_us(envelope.start[worst])}")
+                f"largest distance in the cycle at {post.us(envelope.start[worst])}")
     report.figure("ready_amp_err_pct", deviation[worst])
 
 
@@ -280,8 +276,8 @@ def step_residual(waves, step, before, report):
         report.figure("step_residual_pct", math.nan)
         return
     if waves.time[-1] < step.instant + STEP_SPAN - STEP_SLACK:
-        report.note(f"data ends {_us(waves.time[-1] - step.instant)} after the iref step, "
-                    f"short of {_us(STEP_SPAN)}")
+        report.note(f"data ends {post.us(waves.time[-1] - step.instant)} after the iref step, "
+                    f"short of {post.us(STEP_SPAN)}")
         report.figure("step_residual_pct", math.nan)
         return
 
@@ -296,7 +292,7 @@ def step_residual(waves, step, before, report):
     start = end - STEP_TAIL
     time, traces = _window(waves, start, end)
     if np.any(traces["v(ready)"] < traces["v(dvdd)"] / 2):
-        report.note(f"READY is not high over the whole step window {_us(start)} to {_us(end)}")
+        report.note(f"READY is not high over the whole step window {post.us(start)} to {post.us(end)}")
     try:
         envelope = signal.cycle_envelope(time, traces["i(vouti)"], traces["i(voutq)"], MIN_CYCLES)
     except signal.SignalError as error:
@@ -305,7 +301,7 @@ def step_residual(waves, step, before, report):
         return
     size = level * (step.ratio - 1)
     spread = float(np.max(envelope.value) - np.min(envelope.value))
-    report.note(f"step window {_us(start)} to {_us(end)}, {envelope.value.size} cycles, "
+    report.note(f"step window {post.us(start)} to {post.us(end)}, {envelope.value.size} cycles, "
                 f"envelope {level * 1e6:.4f} uA before and {np.mean(envelope.value) * 1e6:.4f} uA "
                 f"after the step")
     report.figure("step_residual_pct", spread / size * 100)
@@ -323,13 +319,13 @@ def analyse(waves):
     pd_rise, pd_fall = signal.edges(time, waves["v(pd)"], threshold)
     ready_rise, ready_fall = signal.edges(time, waves["v(ready)"], threshold)
     timeout_rise, _ = signal.edges(time, waves["v(timeout)"], threshold)
-    report.note(f"data {_us(time[0])} to {_us(time[-1])}, {time.size} points")
+    report.note(f"data {post.us(time[0])} to {post.us(time[-1])}, {time.size} points")
     if pd_fall.size == 0:
         raise MeasureError("no power-down release: pd never falls in the data")
     for instant in timeout_rise:
-        report.note(f"timeout rose at {_us(instant)}")
+        report.note(f"timeout rose at {post.us(instant)}")
     for instant in ready_fall:
-        report.note(f"READY fell at {_us(instant)}")
+        report.note(f"READY fell at {post.us(instant)}")
 
     step = find_step(time, waves["i(vmeter_iref)"], report)
     releases = find_releases(time, threshold, waves["v(ready)"], pd_rise, pd_fall, ready_rise)

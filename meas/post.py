@@ -8,6 +8,11 @@ from pathlib import Path
 from meas import raw
 
 
+def us(seconds):
+    """An instant in microseconds, as the post scripts' notes print it."""
+    return f"{seconds * 1e6:.3f} us"
+
+
 def main(analyse, raw_name, traces, errors=()):
     """Read raw_name in $SIGNOFF_DIR, print the lines that analyse returns.
 

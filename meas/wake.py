@@ -20,10 +20,6 @@ class MeasureError(Exception):
     """The data does not hold the bench's timeline."""
 
 
-def _us(seconds):
-    return f"{seconds * 1e6:.3f} us"
-
-
 def analyse(waves):
     """Return the printed lines: figures as 'name = value', notes after '#'."""
     time = waves.time
@@ -43,13 +39,13 @@ def analyse(waves):
     ready_fall = ready_fall[ready_fall > release]
     timeout_rise, _ = signal.edges(time, waves["v(timeout)"], threshold)
 
-    lines = [f"# data {_us(time[0])} to {_us(time[-1])}, {time.size} points; release at {_us(release)}"]
+    lines = [f"# data {post.us(time[0])} to {post.us(time[-1])}, {time.size} points; release at {post.us(release)}"]
     for instant in ready_rise:
-        lines.append(f"# READY rose at {_us(instant)}")
+        lines.append(f"# READY rose at {post.us(instant)}")
     for instant in ready_fall:
-        lines.append(f"# READY fell at {_us(instant)}")
+        lines.append(f"# READY fell at {post.us(instant)}")
     for instant in timeout_rise:
-        lines.append(f"# timeout rose at {_us(instant)}")
+        lines.append(f"# timeout rose at {post.us(instant)}")
 
     if ready_rise.size:
         wake = (ready_rise[0] - release) * 1e6

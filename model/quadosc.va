@@ -249,7 +249,7 @@ module quadosc_agc_loop(trim_in, trim_out, amp_out);
     parameter real    rz         = 2.026e+06;
     parameter real    rz_fast    = 1.054e+06;
     parameter real    ci         = 4.352e-12;
-    parameter real    cp         = 1.42e-13 ;
+    parameter real    cp         = 1.42e-13;
     parameter real    cp_fast    = 8.222e-14;
     parameter real    gt         = 2.907e-06;
     parameter real    itrim_pre  = 4.862e-07;
