@@ -84,15 +84,15 @@ at fast). osc_core's own configuration passes DRC, LVS and core_quad (0.97, 2.54
 -0.67 degrees). The quadosc configuration's run, with the model image and pytest
 before it, took 17 min 45 s of wall time and 100 CPU-minutes of user time.
 
-CI (`.ci/run` on a clean clone of commit 8a565be with an empty HOME, alone on this
-machine) exited 0 in 1396 s of wall time and 126.7 CPU-minutes of user time on 8
-cores, inside the specification's 30 minutes; an earlier clean run of commit 403bde3
-took 1253 s and 114.7 CPU-minutes. The CPU time is above the 80 CPU-minutes the
-project had aimed at: the wake bench (two runs of about 5 minutes of wall time) and
-the agc_fast bench (four runs of about 1.5 minutes) came with the AGC change, and
-their time-outs are 30 minutes each. Both runs ended SIGNOFF PASS on both
-configurations, and their values.csv equals that of the run above. Commits after
-8a565be change documents and one comment only.
+CI (`.ci/run` on a clean clone of commit 7cca01d with an empty HOME, alone on this
+machine) exited 0 in 1188 s of wall time and 106.0 CPU-minutes of user time on 8
+cores, inside the specification's 30 minutes; earlier clean runs of commits 8a565be
+and 403bde3 took 1396 s and 126.7 CPU-minutes, and 1253 s and 114.7 CPU-minutes.
+The CPU time is above the 80 CPU-minutes the project had aimed at: the wake bench
+(two runs of about 5 minutes of wall time) and the agc_fast bench (four runs of
+about 1.5 minutes) came with the AGC change, and their time-outs are 30 minutes
+each. Every run ended SIGNOFF PASS on both configurations, and its values.csv
+equals that of the sign-off run above. Commits after 7cca01d change documents only.
 
 ## 4 Use
 
